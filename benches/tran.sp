@@ -1,0 +1,20 @@
+tran: carrier at 58 GHz, -3 dBm
+.include spice/notary_feed.spice
+.include benches/fixture.spice
+vvcc vcc 0 {vdd}
+vvio vio 0 {vio}
+xref vio iref bench_ref
+xsource in_p in_n carrier pin=-3
+xdut in_p in_n i_p i_n q_p q_n tap iref vcc 0 notary_feed
+xload_ip i_p port_load
+xload_in i_n port_load
+xload_qp q_p port_load
+xload_qn q_n port_load
+xload_tap tap port_load
+.control
+set num_threads=1
+save v(i_p) v(i_n) v(q_p) v(q_n) v(tap) v(vcc) v(vio) i(vvcc) i(vvio)
+tran 0.25p 1n
+write tran.raw v(i_p) v(i_n) v(q_p) v(q_n) v(tap) v(vcc) v(vio) i(vvcc) i(vvio)
+.endc
+.end
