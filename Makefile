@@ -5,6 +5,16 @@ export PDK := ihp-sg13g2
 XSCHEM_CELLS := bias outbuf isonet inbuf wilk tapbuf
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlists
+	signoff sim signoff/notary_feed.toml tran --corner tt
+
+test: netlists
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
 netlists: $(XSCHEM_CELLS:%=build/xschem/%.spice) build/cells/core.spice
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/coil.sym
@@ -18,4 +28,4 @@ build/cells/core.spice: spice/core.spice build/xschem/outbuf.spice build/xschem/
 	@mkdir -p build/cells
 	cat $^ > $@
 
-.PHONY: netlists
+.PHONY: all test netlists

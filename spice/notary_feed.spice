@@ -12,18 +12,18 @@ xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
 + qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
 
 * output buffer coils: input match, mid-cascode, collector loads, common-mode tail
-xmatch_ip a_p ib_p coil l=55p
-xmatch_in a_n ib_n coil l=55p
-xmid_i im_p im_n coil l=100p
-xload_ip ic_p vcc coil l=100p
-xload_in ic_n vcc coil l=100p
-xtail_i itail vss coil l=100p
-xmatch_qp b_p qb_p coil l=55p
-xmatch_qn b_n qb_n coil l=55p
-xmid_q qm_p qm_n coil l=100p
-xload_qp qc_p vcc coil l=100p
-xload_qn qc_n vcc coil l=100p
-xtail_q qtail vss coil l=100p
+xmatch_ip a_p ib_p coil l=80p
+xmatch_in a_n ib_n coil l=80p
+xmid_i im_p im_n coil l=500p
+xload_ip ic_p vcc coil l=170p
+xload_in ic_n vcc coil l=170p
+xtail_i itail vss coil l=40p
+xmatch_qp b_p qb_p coil l=80p
+xmatch_qn b_n qb_n coil l=80p
+xmid_q qm_p qm_n coil l=500p
+xload_qp qc_p vcc coil l=170p
+xload_qn qc_n vcc coil l=170p
+xtail_q qtail vss coil l=40p
 
 * wire loads between undrawn cells
 cwire_o_p o_p vss 4f
