@@ -88,7 +88,7 @@ reason.
        ff_cold, and a capacitance-only extraction cannot show it.
      - minor
      - Every cascode base is decoupled by a cap_cmim beside the device.
-     - ``quiet`` idle_dbm at every corner (row quiet); see case 16
+     - ``quiet`` idle_dbm at every corner (row quiet) and ``lbase`` (case 16)
    * - 12
      - A unit's thermal time constant is about 5 ns, so a 1 ns transient reads power before the
        extra dissipation has settled.
@@ -105,7 +105,10 @@ reason.
        cascode's base-collector junction is reverse-biased and clamps nothing. The pin rises
        toward the rail, and when vcc ramps the cascode sees about 3 V collector-emitter.
      - serious
-     - CLAMP_FIX
+     - An npn13G2 diode (Nx=10) from iref to vcas holds the pin about a Vbe above vcas while
+       vcc is off, and an hv nmos diode from iref to the reference cascode's emitter keeps the
+       cascode under 1.4 V while the loop takes over. The startup bench reads every npn13G2's
+       collector-emitter peak in both orders.
      - ``startup`` vce_peak_v over every npn13G2 in both orders, every corner (row
        startup_vce)
    * - 15
@@ -120,6 +123,8 @@ reason.
        Drawn decoupling returns of 30 um can reach 15 to 30 pH, and the quiet bench simulates
        0 pH on schematic and extraction alike.
      - serious
-     - *open*: a schematic quiet run with series inductance in every cascode base and
-       decoupling return, at every corner, and the largest stable value as a layout limit
-     - ``signoff/pending`` key base_inductance
+     - The bench lbase repeats the quiet run with a wire inductance in series with every
+       cascode base on vcas and with the return of every vcas decoupling cap (42 places), at
+       30, 60, 100 and 200 pH, at every corner. Its largest quiet value (stable_ph) is the layout
+       limit for each of those paths; ff_cold oscillates at 200 pH and holds at 100 pH.
+     - ``lbase`` idle_dbm at 30 pH at every corner (row quiet_base_inductance) and stable_ph

@@ -101,3 +101,12 @@ C {lab_pin.sym} 1200 780 0 0 {name=l48 lab=vss}
 T {2 pF vcas decoupling} 1240 790 0 0 0.2 0.2 {}
 T {mos junction areas are left at zero, so the kit wrapper computes as, ad, ps and pd} -400 900 0 0 0.25 0.25 {}
 T {m3 carries part of the reference current at ss_cold, which q2 still sinks in full} -400 930 0 0 0.25 0.25 {}
+C {capa.sym} 0 1100 0 0 {name=Cwire_iref value=5f}
+C {lab_pin.sym} 0 1070 0 0 {name=l49 lab=iref}
+C {lab_pin.sym} 0 1130 0 0 {name=l50 lab=vss}
+C {capa.sym} 300 1100 0 0 {name=Cwire_feed value=10f}
+C {lab_pin.sym} 300 1070 0 0 {name=l51 lab=feed}
+C {lab_pin.sym} 300 1130 0 0 {name=l52 lab=vss}
+C {capa.sym} 600 1100 0 0 {name=Cwire_mid value=2f}
+C {lab_pin.sym} 600 1070 0 0 {name=l53 lab=mid}
+C {lab_pin.sym} 600 1130 0 0 {name=l54 lab=vss}
