@@ -40,6 +40,14 @@ def add_base_inductance(text):
 
 
 def deck(header, netlist, root):
+    """The quiet bench's circuit, with the cells from netlist and a sweep of the wire inductance."""
+    with open(os.path.join(root, "benches", "quiet.sp")) as handle:
+        quiet = handle.read().splitlines()
+    circuit = []
+    for line in quiet[1:quiet.index(".control")]:
+        if line.lower().startswith(".include "):
+            line = f".include {os.path.join(root, line.split()[1])}"
+        circuit.append(line)
     runs = []
     for picohenry in WIRE_PH:
         runs += [
@@ -52,19 +60,8 @@ def deck(header, netlist, root):
         "quiet with wire inductance in every cascode base and decoupling return",
         f".include {header}",
         f".include {netlist}",
-        f".include {root}/spice/notary_feed.spice",
-        f".include {root}/benches/fixture.spice",
         ".param lwire=1p",
-        "vvcc vcc 0 pwl(0 {vdd} 50p {vdd} 60p {vdd+0.05})",
-        "vvio vio 0 {vio}",
-        "xref vio iref bench_ref",
-        "xsource in_p in_n carrier pin=-300 kick=0.05",
-        "xdut in_p in_n i_p i_n q_p q_n tap iref vcc 0 notary_feed",
-        "xload_ip i_p port_load",
-        "xload_in i_n port_load",
-        "xload_qp q_p port_load",
-        "xload_qn q_n port_load",
-        "xload_tap tap port_load",
+        *circuit,
         ".control",
         "set num_threads=1",
         *runs,
