@@ -1,4 +1,4 @@
-* carrier: two antiphase sources of 50 ohm, sine envelope over 100 ps
+* carrier, two antiphase 50 ohm sources with a 100 ps sine envelope
 .subckt carrier p n pin=-3 f=58e9 kick=0
 .param amp={sqrt(200e-3*pwr(10, pin/10))}
 bp sp 0 v = {amp}*sin(6.283185307*{f}*time)*(time < 100p ? 0.5*(1-cos(3.141592654*time/100p)) : 1) + {kick}*(time > 50p && time < 60p ? 1 : 0)
@@ -13,7 +13,8 @@ rload p 0 50
 cload p 0 20f
 .ends port_load
 
-* reference current from the 3.3 V rail, a pmos mirror with a real compliance up to vio
+* reference current from the 3.3 V rail
+* a pmos mirror, so the pin can rise to vio when nothing below it conducts
 .subckt bench_ref vio iref iset=0.5m start=0.5m delay=1p
 iset gate 0 pwl(0 {start} {delay} {start} {delay+1n} {iset})
 xdiode gate gate vio vio sg13_hv_pmos w=40u l=2u ng=8

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures are from block benches at 58 GHz on
-the schematic unless stated otherwise.
+Each entry gives what failed, its cause and the fix. The figures come from block benches run on
+the schematic at 58 GHz while each cell was designed. Those benches are not kept in the project,
+so only the whole-circuit figures of the README can be reproduced from it.
 
 Input buffer output 8 dB short
    A 6 ohm base termination left the three-unit sides with about 52 mS of transconductance at

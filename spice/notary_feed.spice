@@ -1,4 +1,4 @@
-* the macro; the follower gate and the splitter outputs are ports of feed for the loop and sparam benches
+* feed brings out the follower gate and the splitter outputs for the loop and sparam benches
 .subckt notary_feed in_p in_n i_p i_n q_p q_n tap iref vcc vss
 xfeed in_p in_n i_p i_n q_p q_n tap iref iref a_p a_n b_p b_n vcc vss feed
 .ends notary_feed
@@ -11,7 +11,7 @@ xtap o_p o_n tap vb_tap vcas vcc vss tapbuf
 xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
 + qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
 
-* output buffer coils: input match, mid-cascode, collector loads, common-mode tail
+* output buffer coils
 xmatch_ip a_p ib_p coil l=80p
 xmatch_in a_n ib_n coil l=80p
 xmid_i im_p im_n coil l=500p
