@@ -3,7 +3,7 @@ import re
 import subprocess
 import sys
 
-from . import post, raw
+from . import post
 
 WIRE_PH = (30, 60, 100, 200)
 ESTIMATE_PH = 30
@@ -16,7 +16,7 @@ def add_base_inductance(text):
     """Every cascode base on vcas, and the return of every vcas decoupling cap, through {lwire}."""
     lines = []
     count = 0
-    for line in text.splitlines():
+    for line in text.replace("\n+", " ").splitlines():
         words = line.split()
         if words and words[0][0] in "xX" and len(words) > 4:
             nodes = [word.lower() for word in words[1:] if "=" not in word]
@@ -88,18 +88,14 @@ def main():
         print(f"ngspice failed, see {folder}/lbase.log", file=sys.stderr)
         return 1
 
-    idle = {}
-    for picohenry in WIRE_PH:
-        os.replace(os.path.join(folder, f"quiet_{picohenry}.raw"), os.path.join(folder, "quiet.raw"))
-        idle[picohenry] = post.quiet(folder)["idle_dbm"]
-    stable = [picohenry for picohenry in WIRE_PH if idle[picohenry] <= QUIET_DBM]
+    idle = {picohenry: post.quiet(folder, f"quiet_{picohenry}.raw")["idle_dbm"] for picohenry in WIRE_PH}
     print(f"wires = {count}")
     print(f"idle_dbm = {idle[ESTIMATE_PH]:.6g}")
     for picohenry in WIRE_PH:
         print(f"idle_{picohenry}ph_dbm = {idle[picohenry]:.6g}")
     largest = 0
     for picohenry in WIRE_PH:
-        if picohenry not in stable:
+        if idle[picohenry] > QUIET_DBM:
             break
         largest = picohenry
     print(f"stable_ph = {largest}")

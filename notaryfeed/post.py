@@ -53,8 +53,8 @@ def tran(folder):
     }
 
 
-def quiet(folder):
-    vectors = raw.read(os.path.join(folder, "quiet.raw"))
+def quiet(folder, name="quiet.raw"):
+    vectors = raw.read(os.path.join(folder, name))
     time = vector(vectors, "time")
     strongest = {}
     for pin in PINS:

@@ -26,3 +26,9 @@ def test_cascode_base_and_decoupling_returns_get_wire_inductance():
 def test_netlist_without_cascodes_fails():
     with pytest.raises(ValueError):
         lbase.add_base_inductance(".subckt x a b\nr1 a b 1k\n.ends x\n")
+
+
+def test_continued_instance_lines_are_read_whole():
+    text, count = lbase.add_base_inductance(".subckt cas c vcas e vss\nXQ1 c\n+ vcas e vss npn13G2 Nx=1\n.ends cas\n")
+    assert count == 1
+    assert "XQ1 c vcas_base1 e vss npn13G2 Nx=1" in text
