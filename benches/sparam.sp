@@ -22,18 +22,20 @@ iinj_bn 0 b_n dc 0 ac 0
 .control
 set num_threads=1
 
-* differential s22 of each copy; the 50 ohm loads are taken back out of the measured impedance
+* differential s22 of each copy at 100 ohm
+* the loads come back out of the measured admittance, 100 ohm and 10 fF across a copy, because
+* the mixer's 20 fF a side is load and not chip
 alter @iport_ip[acmag] = 1
 alter @iport_in[acmag] = 1
 ac lin 15 56.5g 60g
-let zchip = 1/(1/(v(i_p) - v(i_n)) - 1/100)
+let zchip = 1/(1/(v(i_p) - v(i_n)) - 1/100 - j(2*pi*frequency*10e-15))
 let rl_i = vecmax(db((zchip - 100)/(zchip + 100)))
 alter @iport_ip[acmag] = 0
 alter @iport_in[acmag] = 0
 alter @iport_qp[acmag] = 1
 alter @iport_qn[acmag] = 1
 ac lin 15 56.5g 60g
-let zchip = 1/(1/(v(q_p) - v(q_n)) - 1/100)
+let zchip = 1/(1/(v(q_p) - v(q_n)) - 1/100 - j(2*pi*frequency*10e-15))
 let rl_q = vecmax(db((zchip - 100)/(zchip + 100)))
 alter @iport_qp[acmag] = 0
 alter @iport_qn[acmag] = 0

@@ -37,11 +37,12 @@ def tran(folder):
     phase = figures.phase_difference(amplitude["i"], amplitude["q"])
 
     grid, _ = spectrum.last_cycles(time, tap_wave, CARRIER_HZ)
-    power = 0.0
-    for supply in ("vcc", "vio"):
-        volts = np.interp(grid, time, vector(vectors, f"v({supply})"))
-        amps = np.interp(grid, time, vector(vectors, f"i(v{supply})"))
-        power += -np.mean(volts * amps)
+
+    def on_grid(name):
+        return np.interp(grid, time, vector(vectors, name))
+
+    pin_volts = on_grid("v(iref)")
+    power = np.mean(pin_volts * on_grid("i(viref)")) - np.mean(on_grid("v(vcc)") * on_grid("i(vvcc)"))
 
     return {
         "pout_dbm": figures.weakest(copies)[1],
@@ -49,6 +50,7 @@ def tran(folder):
         "phase_deg": phase,
         "tap_dbm": tap_dbm,
         "supply_mw": power * 1e3,
+        "iref_v": float(pin_volts.max()),
         "margin_db": figures.margin(copies, tap_dbm, phase, carrier_first),
     }
 

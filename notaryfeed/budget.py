@@ -1,0 +1,323 @@
+import argparse
+import concurrent.futures
+import fnmatch
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+from . import post
+
+# class, cell that holds it, instance names within that cell
+CLASSES = [
+    ("CE unit", "outbuf", "xqamp*"),
+    ("cascode unit", "outbuf", "xqcas*"),
+    ("collector shunt rppd", "outbuf", "xrload*"),
+    ("base termination rppd", "outbuf", "xrterm*"),
+    ("emitter ballast rppd", "outbuf", "xrballast*"),
+    ("emitter bypass cmim", "outbuf", "xcbypass*"),
+    ("vcas decoupling cmim", "outbuf", "xcvcas*"),
+    ("input match cmim", "outbuf", "xcmatch*"),
+    ("output block cmim", "outbuf", "xcblock*"),
+    ("isolation rppd", "isonet", "xr*"),
+    ("isolation cmim", "isonet", "xc*"),
+]
+
+KIT_LIBRARIES = {
+    "npn13g2": "sg13g2_hbt_mod_mismatch.lib",
+    "rppd": "resistors_mod_mismatch.lib",
+    "cap_cmim": "capacitors_mod_mismatch.lib",
+}
+DRAW = re.compile(r"(\w+)\s*=\s*'(a?)gauss\(\s*([^,]+?)\s*,\s*([^,]+?)\s*,\s*\(mm_ok[^)]*\)\s*\)'")
+MOVED = "_moved"
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def split_deck(lines):
+    """Subcircuit lines by lower-case name, and the lines outside every subcircuit."""
+    cells = {}
+    top = []
+    current = None
+    for line in lines:
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            current = [line]
+        elif current is not None:
+            current.append(line)
+            if words[:1] == [".ends"]:
+                cells[current[0].lower().split()[1]] = current
+                current = None
+        else:
+            top.append(line)
+    return cells, top
+
+
+def instance(line):
+    """Instance name and cell of a subcircuit call, or None."""
+    words = [word for word in line.lower().split() if "=" not in word]
+    if len(words) < 3 or words[0][0] != "x":
+        return None
+    return words[0], words[-1]
+
+
+def with_cell(line, cell, extra=""):
+    words = line.split()
+    last = max(index for index, word in enumerate(words) if "=" not in word)
+    words[last] = cell
+    return " ".join(words) + extra
+
+
+def kit_devices(cells, top):
+    """Every kit device as its path from the deck's top, a list of (instance, cell) pairs."""
+    found = []
+
+    def walk(lines, path):
+        for line in lines:
+            call = instance(line)
+            if call is None:
+                continue
+            if call[1] in KIT_LIBRARIES:
+                found.append(path + [call])
+            elif call[1] in cells:
+                walk(cells[call[1]][1:-1], path + [call])
+
+    walk(top, [])
+    return found
+
+
+def classify(devices, classes):
+    """Instances of each class, in class order. A kit device of a class's cell in no class is an error."""
+    members = {name: [] for name, _, _ in classes}
+    cells = {cell for _, cell, _ in classes}
+    for path in devices:
+        if len(path) < 2 or path[-2][1] not in cells:
+            continue
+        names = [name for name, cell, pattern in classes if path[-2][1] == cell and fnmatch.fnmatch(path[-1][0], pattern)]
+        if len(names) != 1:
+            where = ".".join(step[0] for step in path)
+            raise BudgetError(f"{where} ({path[-1][1]}) is in {len(names)} classes, not one: edit CLASSES")
+        members[names[0]].append(path)
+    for name, paths in members.items():
+        if not paths:
+            raise BudgetError(f"class {name} matches no instance: edit CLASSES")
+        if len({path[-1][1] for path in paths}) != 1:
+            raise BudgetError(f"class {name} holds more than one kind of device")
+    return members
+
+
+def derived_device(library_text, kind):
+    """The kit's mismatch subcircuit of kind, renamed, with each draw replaced by a parameter draw_NAME in sigmas."""
+    lines = library_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", kind]]
+    if not starts:
+        raise BudgetError(f"no subcircuit {kind} in the kit's text")
+    start = starts[0]
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().split()[:1] == [".ends"])
+    draws = []
+
+    def parameter(match):
+        name, absolute, nominal, spread = match.groups()
+        draws.append(name.lower())
+        if absolute:
+            return f"{name}='{nominal}+{spread}*draw_{name.lower()}'"
+        # the kit centres r3_cmc's sigma counts (nsmm_*) on 1, not 0, so every rppd of a kit sample
+        # sits one sigma high; counting from 0 keeps the moved instance's nominal equal to the kit's
+        if not name.lower().startswith("nsmm_"):
+            raise BudgetError(f"{kind}: unexpected draw {match.group(0)}")
+        return f"{name}='draw_{name.lower()}'"
+
+    body = [DRAW.sub(parameter, line) for line in lines[start + 1:end]]
+    if not draws:
+        raise BudgetError(f"{kind}: no mismatch draw found in the kit's text")
+    defaults = " ".join(f"draw_{name}=0" for name in draws)
+    header = f".subckt {kind}{MOVED} {' '.join(lines[start].split()[2:])}"
+    return "\n".join([header, f".param {defaults}", *body, f".ends {kind}{MOVED}", ""]), draws
+
+
+def moved_deck(deck, cells, path, draw, sigmas):
+    """The deck and the subcircuits it needs added, with the device at path moved by sigmas of draw."""
+    added = []
+    for depth, (_, cell) in enumerate(path[:-1]):
+        lines = list(cells[cell])
+        lines[0] = " ".join([".subckt", cell + MOVED] + lines[0].split()[2:])
+        lines[-1] = f".ends {cell}{MOVED}"
+        child = path[depth + 1]
+        extra = f" draw_{draw}={sigmas}" if depth == len(path) - 2 else ""
+        lines = [with_cell(line, child[1] + MOVED, extra) if instance(line) == child else line for line in lines]
+        added += lines
+
+    moved = []
+    inside = False
+    for line in deck:
+        word = line.lower().split()[:1]
+        inside = (inside or word == [".subckt"]) and word != [".ends"]
+        if not inside and instance(line) == path[0]:
+            line = with_cell(line, path[0][1] + MOVED)
+        moved.append(line)
+        if word == [".include"] and line.split()[1].strip("'\"") == "cells.spice":
+            moved.append(".include moved.spice")
+    return moved, added
+
+
+def predict(rows):
+    """Shares of each (name, count, db, deg) row and the predicted sigmas, root sum of squares over every instance."""
+    amplitude = sum(count * db ** 2 for _, count, db, _ in rows)
+    phase = sum(count * deg ** 2 for _, count, _, deg in rows)
+    shares = [(count * db ** 2 / amplitude if amplitude else 0.0, count * deg ** 2 / phase if phase else 0.0) for _, count, db, deg in rows]
+    return shares, math.sqrt(amplitude), math.sqrt(phase)
+
+
+def table(rows):
+    shares, db_sigma, deg_sigma = predict(rows)
+    body = [["Class", "Count", "dB a sigma", "deg a sigma", "Amplitude share", "Phase share"]]
+    for (name, count, db, deg), (amplitude, phase) in zip(rows, shares):
+        body.append([name, str(count), f"{db:.4f}", f"{deg:.3f}", f"{100 * amplitude:.1f} %", f"{100 * phase:.1f} %"])
+    body.append(["Predicted sigma (3 sigma)", "", f"{db_sigma:.3f} ({3 * db_sigma:.2f})", f"{deg_sigma:.2f} ({3 * deg_sigma:.2f})", "", ""])
+    widths = [max(len(row[column]) for row in body) for column in range(len(body[0]))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(body[0]), rule, *map(line, body[1:]), rule]) + "\n"
+
+
+def names(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def netlists(config):
+    """Which netlists the benches simulate: a cell with a layout key is extracted."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    extracted = [cell["name"] for cell in cells if "layout" in cell]
+    schematic = [cell["name"] for cell in cells if "layout" not in cell]
+    parts = []
+    if extracted:
+        parts.append(f"the extracted netlist of {names(extracted)}")
+    if schematic:
+        parts.append(f"the schematic netlists of {names(schematic)}")
+    return " and ".join(parts)
+
+
+def document(rows, netlist, corner):
+    corner, _, condition = corner.partition(", ")
+    return f"""Mismatch budget
+===============
+
+The mismatch budget predicts the spread of amplitude imbalance and phase mismatch (I minus Q)
+from the output buffers and isolation networks, one class of matched device at a time. One
+instance of each class is moved by one sigma of the kit's mismatch draw, up and then down, while
+every other device stays nominal, and the whole circuit's tran bench (58 GHz, -3 dBm) reads both
+figures. A class's figure is half the difference between the two moves. A device with more than
+one draw (rppd draws its sheet resistance, width and length) is moved for each draw, and its
+figure is the root sum of squares. The predicted sigma is the root sum of squares of every
+instance's figure, that is of each class's figure times the square root of its count, and a
+class's share is its part of that sum. The prediction assumes independent draws and small
+changes, and counts only the classes listed.
+
+The table below comes from {netlist},
+at {corner} ({condition}). ``make budget`` writes this page.
+
+{table(rows)}"""
+
+
+def simulate(folder, deck, added, source, userinit):
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(os.path.join(source, "cells.spice"), folder)
+    with open(os.path.join(folder, "moved.spice"), "w") as handle:
+        handle.write("\n".join(added) + "\n")
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=userinit)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise BudgetError(f"ngspice failed, see {folder}/run.log")
+    figures = post.tran(folder)
+    return figures["imbalance_db"], figures["phase_deg"]
+
+
+def run(simulation, work, jobs):
+    """Rows of (class, count, db, deg) from the tran bench's nominal run folder that signoff sim wrote."""
+    source = os.path.join(simulation, "spec", "tran", "tt")
+    userinit = os.path.abspath(os.path.join(simulation, "spice"))
+    with open(os.path.join(source, "run.sp")) as handle:
+        deck = logical_lines(handle.read())
+    with open(os.path.join(source, "cells.spice")) as handle:
+        cells, _ = split_deck(logical_lines(handle.read()))
+    deck_cells, top = split_deck(deck)
+    cells.update(deck_cells)
+    members = classify(kit_devices(cells, top), CLASSES)
+
+    libraries = [line.split()[1] for line in deck if line.lower().startswith(".lib ")]
+    if not libraries:
+        raise BudgetError(f"{source}/run.sp names no model library")
+    models = os.path.dirname(libraries[0])
+    devices = {}
+    for kind in {paths[0][-1][1] for paths in members.values()}:
+        with open(os.path.join(models, KIT_LIBRARIES[kind]), encoding="latin-1") as handle:
+            devices[kind] = derived_device(handle.read(), kind)
+
+    shutil.rmtree(work, ignore_errors=True)
+    runs = {}
+    for index, (name, paths) in enumerate(members.items()):
+        text, draws = devices[paths[0][-1][1]]
+        for draw in draws:
+            for sigmas in (1, -1):
+                moved, added = moved_deck(deck, cells, paths[0], draw, sigmas)
+                runs[(name, draw, sigmas)] = (os.path.join(work, f"{index:02d}_{draw}_{sigmas:+d}"), moved, added + [text])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(simulate, folder, lines, added, source, userinit) for key, (folder, lines, added) in runs.items()}
+        results = {key: future.result() for key, future in futures.items()}
+
+    # half the difference of the moves up and down, because the area draw is not linear
+    # (a CE unit moves the imbalance further for a smaller area than for a larger one)
+    rows = []
+    for name, paths in members.items():
+        draws = devices[paths[0][-1][1]][1]
+        db = math.hypot(*[(results[(name, draw, 1)][0] - results[(name, draw, -1)][0]) / 2 for draw in draws])
+        deg = math.hypot(*[(results[(name, draw, 1)][1] - results[(name, draw, -1)][1]) / 2 for draw in draws])
+        rows.append((name, len(paths), db, deg))
+    return rows, deck[0].lstrip("* ").removeprefix("run at ")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="mismatch budget of the output buffers and isolation networks")
+    parser.add_argument("simulation", help="folder of signoff sim's tran run, such as build/signoff/notary_feed.sim.tran")
+    parser.add_argument("output", help="the page to write, such as doc/budget.rst")
+    parser.add_argument("--config", default="signoff/notary_feed.toml")
+    parser.add_argument("--work", default="build/budget")
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args(argv)
+    try:
+        rows, corner = run(arguments.simulation, arguments.work, arguments.jobs)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"budget: {error}", file=sys.stderr)
+        return 1
+    page = document(rows, netlists(arguments.config), corner)
+    with open(arguments.output, "w") as handle:
+        handle.write(page)
+    print(table(rows), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+title
+r1 a 0 1k

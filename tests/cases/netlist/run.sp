@@ -1,0 +1,6 @@
+title
+.include cells.spice
+xdut a b vcc 0 top
+.control
+run
+.endc
