@@ -12,17 +12,19 @@ xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
 + qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
 
 * output buffer coils
+* the mid coil is 1 nh because that value nulls the cascode units' phase mismatch term
+* (make budget), and 200 ph at the collector holds the return loss at ss_cold
 xmatch_ip a_p ib_p coil l=80p
 xmatch_in a_n ib_n coil l=80p
-xmid_i im_p im_n coil l=500p
-xload_ip ic_p vcc coil l=170p
-xload_in ic_n vcc coil l=170p
+xmid_i im_p im_n coil l=1n
+xload_ip ic_p vcc coil l=200p
+xload_in ic_n vcc coil l=200p
 xtail_i itail vss coil l=40p
 xmatch_qp b_p qb_p coil l=80p
 xmatch_qn b_n qb_n coil l=80p
-xmid_q qm_p qm_n coil l=500p
-xload_qp qc_p vcc coil l=170p
-xload_qn qc_n vcc coil l=170p
+xmid_q qm_p qm_n coil l=1n
+xload_qp qc_p vcc coil l=200p
+xload_qn qc_n vcc coil l=200p
 xtail_q qtail vss coil l=40p
 
 * wire loads between undrawn cells

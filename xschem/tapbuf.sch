@@ -4,114 +4,93 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=cp}
-C {iopin.sym} -400 -360 0 0 {name=p2 lab=cn}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=tap}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=vb}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=vcas}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=vcc}
-C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=2.7e-6 l=2.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=cp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=base}
-T {coupler 11 fF, adds 0.24 + j3.2 mS at cp} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=vb}
-C {lab_pin.sym} 300 30 0 0 {name=l4 lab=base}
-T {base feed 500 ohm, 4 mV drop at tt} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=vb}
-C {lab_pin.sym} 600 30 0 0 {name=l6 lab=vss}
-T {0.5 pF, ac ground for the base feed} 640 40 0 0 0.2 0.2 {}
-C {capa.sym} 900 0 0 0 {name=Cwire_base value=2f}
-C {lab_pin.sym} 900 -30 0 0 {name=l7 lab=base}
-C {lab_pin.sym} 900 30 0 0 {name=l8 lab=vss}
-T {estimated wire} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=2.7e-6 l=2.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=cn}
-C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=dummy}
-T {dummy coupler, same as c1} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R2 w=1e-6 l=0.79e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l11 lab=dummy}
-C {lab_pin.sym} 1500 30 0 0 {name=l12 lab=vss}
-T {dummy load 275 ohm} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C3 model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l13 lab=dummy}
-C {lab_pin.sym} 1800 30 0 0 {name=l14 lab=vss}
-T {dummy load 33 fF, with r2 the buffer input at tt} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 220 0 0 {name=l15 lab=mid}
-C {lab_pin.sym} -20 250 0 0 {name=l16 lab=base}
-C {lab_pin.sym} 20 280 0 0 {name=l17 lab=e1}
-C {lab_pin.sym} 20 250 0 0 {name=l18 lab=vss}
-T {ce unit, 1.32 mA} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 250 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 320 220 0 0 {name=l19 lab=mid}
-C {lab_pin.sym} 280 250 0 0 {name=l20 lab=base}
-C {lab_pin.sym} 320 280 0 0 {name=l21 lab=e2}
-C {lab_pin.sym} 320 250 0 0 {name=l22 lab=vss}
-T {ce unit, 1.32 mA} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 250 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 220 0 0 {name=l23 lab=mid}
-C {lab_pin.sym} 580 250 0 0 {name=l24 lab=base}
-C {lab_pin.sym} 620 280 0 0 {name=l25 lab=e3}
-C {lab_pin.sym} 620 250 0 0 {name=l26 lab=vss}
-T {ce unit, 1.32 mA} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=R3 w=4e-6 l=1.377e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 220 0 0 {name=l27 lab=e1}
-C {lab_pin.sym} 900 280 0 0 {name=l28 lab=vss}
-T {ballast 107 ohm, 1.32 mA from the line} 940 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 250 0 0 {name=R4 w=4e-6 l=1.377e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 220 0 0 {name=l29 lab=e2}
-C {lab_pin.sym} 1200 280 0 0 {name=l30 lab=vss}
-T {ballast 107 ohm} 1240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 250 0 0 {name=R5 w=4e-6 l=1.377e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 220 0 0 {name=l31 lab=e3}
-C {lab_pin.sym} 1500 280 0 0 {name=l32 lab=vss}
-T {ballast 107 ohm} 1540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=l33 lab=e1}
-C {lab_pin.sym} 0 530 0 0 {name=l34 lab=vss}
-T {ballast bypass 0.6 pF, 4.6 ohm at 58 GHz} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C5 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 470 0 0 {name=l35 lab=e2}
-C {lab_pin.sym} 300 530 0 0 {name=l36 lab=vss}
-T {ballast bypass 0.6 pF} 340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C6 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 470 0 0 {name=l37 lab=e3}
-C {lab_pin.sym} 600 530 0 0 {name=l38 lab=vss}
-T {ballast bypass 0.6 pF} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 500 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 470 0 0 {name=l39 lab=col}
-C {lab_pin.sym} 880 500 0 0 {name=l40 lab=vcas}
-C {lab_pin.sym} 920 530 0 0 {name=l41 lab=mid}
-C {lab_pin.sym} 920 500 0 0 {name=l42 lab=vss}
-T {cascode unit} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 500 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 470 0 0 {name=l43 lab=col}
-C {lab_pin.sym} 1180 500 0 0 {name=l44 lab=vcas}
-C {lab_pin.sym} 1220 530 0 0 {name=l45 lab=mid}
-C {lab_pin.sym} 1220 500 0 0 {name=l46 lab=vss}
-T {cascode unit} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 500 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 470 0 0 {name=l47 lab=col}
-C {lab_pin.sym} 1480 500 0 0 {name=l48 lab=vcas}
-C {lab_pin.sym} 1520 530 0 0 {name=l49 lab=mid}
-C {lab_pin.sym} 1520 500 0 0 {name=l50 lab=vss}
-T {cascode unit} 1540 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=C7 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 720 0 0 {name=l51 lab=vcas}
-C {lab_pin.sym} 0 780 0 0 {name=l52 lab=vss}
-T {0.94 pF cascode base decoupling beside the units} 40 790 0 0 0.2 0.2 {}
-C {coil.sym} 300 750 0 0 {name=L1 l=180p}
-C {lab_pin.sym} 300 720 0 0 {name=l53 lab=vcc}
-C {lab_pin.sym} 300 780 0 0 {name=l54 lab=col}
-T {tunes the collector node at 58 GHz} 340 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 750 0 0 {name=C8 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 720 0 0 {name=l55 lab=col}
-C {lab_pin.sym} 600 780 0 0 {name=l56 lab=tap}
-T {38 fF series match, about 200 ohm at the collector, dc block} 640 790 0 0 0.2 0.2 {}
-C {capa.sym} 900 750 0 0 {name=Cwire_col value=3f}
-C {lab_pin.sym} 900 720 0 0 {name=l57 lab=col}
-C {lab_pin.sym} 900 780 0 0 {name=l58 lab=vss}
-T {estimated wire} 940 790 0 0 0.2 0.2 {}
+C {iopin.sym} -700 -60 0 1 {name=p1 lab=cp}
+C {iopin.sym} -700 270 0 1 {name=p2 lab=cn}
+C {iopin.sym} 1120 -160 0 0 {name=p3 lab=tap}
+C {iopin.sym} -700 160 0 1 {name=p4 lab=vb}
+C {iopin.sym} -700 -180 0 1 {name=p5 lab=vcas}
+C {iopin.sym} -700 -420 0 1 {name=p6 lab=vcc}
+C {iopin.sym} -700 540 0 1 {name=p7 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -400 -30 0 0 {name=C1 w=3.8e-6 l=3.8e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 60 2 0 {name=R1 w=1e-6 l=1.648e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -60 220 0 0 {name=C9 w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
+C {capa.sym} 240 250 0 0 {name=Cwire_base value=2f}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Qamp[2:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_wire.sym} 330 0 0 0 {name=l1 lab=base}
+C {lab_pin.sym} 470 0 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/rppd.sym} 420 130 0 0 {name=Rballast[2:0] w=4e-6 l=1.379e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 700 130 0 0 {name=Cbypass[2:0] w=20e-6 l=20e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_wire.sym} 600 60 0 0 {name=l3 lab=e[2:0]}
+C {sg13g2_pr/npn13G2.sym} 400 -180 0 0 {name=Qcas[2:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_wire.sym} 420 -90 0 0 {name=l4 lab=mid}
+C {lab_pin.sym} 470 -180 0 1 {name=l5 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -100 -120 0 0 {name=C7 w=25e-6 l=25e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -70 0 0 {name=l6 lab=vss}
+C {coil.sym} 420 -330 0 0 {name=L1 l=150p}
+C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=C8 w=5e-6 l=5e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_wire.sym} 520 -250 0 0 {name=l7 lab=col}
+C {capa.sym} 640 -190 0 0 {name=Cwire_col value=3f}
+C {lab_pin.sym} 640 -140 0 0 {name=l8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -560 300 0 0 {name=C2 w=3.8e-6 l=3.8e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -460 430 0 0 {name=R2 w=1e-6 l=7.893e-07 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -220 430 0 0 {name=C3 w=4.7e-6 l=4.7e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_wire.sym} -330 370 0 0 {name=l9 lab=dummy}
+N -700 -420 420 -420 {}
+N -700 540 700 540 {}
+N -700 -60 -400 -60 {}
+N 100 90 100 160 {}
+N 100 160 -700 160 {}
+N -60 160 -60 190 {}
+N -60 250 -60 540 {}
+N 240 280 240 540 {}
+N -400 0 100 0 {}
+N 100 0 380 0 {}
+N 100 0 100 30 {}
+N 240 0 240 220 {}
+N 420 0 470 0 {}
+N 420 30 420 100 {bus=true}
+N 420 60 700 60 {bus=true}
+N 700 60 700 100 {bus=true}
+N 420 160 420 540 {}
+N 700 160 700 540 {}
+N -700 -180 380 -180 {}
+N 420 -150 420 -30 {}
+N 420 -180 470 -180 {}
+N -100 -180 -100 -150 {}
+N -100 -90 -100 -70 {}
+N 420 -420 420 -360 {}
+N 420 -300 420 -210 {}
+N 420 -250 800 -250 {}
+N 800 -190 800 -160 {}
+N 800 -160 1120 -160 {}
+N 640 -250 640 -220 {}
+N 640 -160 640 -140 {}
+N -700 270 -560 270 {}
+N -560 330 -560 370 {}
+N -560 370 -220 370 {}
+N -220 370 -220 400 {}
+N -460 370 -460 400 {}
+N -460 460 -460 540 {}
+N -220 460 -220 540 {}
+T {coupler 3.8 um square, about 22 fF,
+sized for -9.5 dBm of tap at ss_hot} -385 15 0 0 0.2 0.2 {}
+T {base feed from vb,
+about 500 ohm} 135 50 0 0 0.2 0.2 {}
+T {vb decoupling} -45 285 0 0 0.2 0.2 {}
+T {wire estimate} 255 275 0 0 0.2 0.2 {}
+T {ce unit near 1.4 mA} 520 -6 0 0 0.2 0.2 {}
+T {ballast 107 ohm} 435 180 0 0 0.2 0.2 {}
+T {ballast bypass
+to vss, 600 fF} 715 165 0 0 0.2 0.2 {}
+T {cascode unit} 520 -186 0 0 0.2 0.2 {}
+T {vcas decoupling} 0 -135 0 0 0.2 0.2 {}
+T {collector coil 150 pH, keeps the cascode
+under 1.45 V peak at ff_cold with -1 dBm in} 500 -345 0 0 0.2 0.2 {}
+T {output dc block
+and match} 900 -245 0 0 0.2 0.2 {}
+T {wire estimate} 655 -165 0 0 0.2 0.2 {}
+T {dummy coupler, keeps
+o_n loaded like o_p} -460 285 0 0 0.2 0.2 {}
+T {dummy load with c3} -445 475 0 0 0.2 0.2 {}
+T {with r2 the tap base's
+input admittance} -205 465 0 0 0.2 0.2 {}
