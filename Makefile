@@ -6,14 +6,34 @@ XSCHEM_CELLS := bias outbuf isonet inbuf wilk tapbuf
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 4
+PYTHON_EXE ?= python3
 
-all: netlists build/python.stamp
+all: netlists build/layout/core.gds build/python.stamp
 	signoff sim signoff/notary_feed.toml tran --corner tt
 
-test: netlists build/python.stamp
+test: netlists build/layout/core.gds build/python.stamp
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# mismatch budget at tt, outside CI: about forty whole-circuit runs, JOBS at a time
+budget: netlists build/layout/core.gds build/python.stamp
+	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
+	python3 -m notaryfeed.budget build/signoff/notary_feed.sim.tran doc/budget.rst --jobs $(JOBS)
+
+# recorded design attempts, outside CI: each is the design with the sed edits of its folder
+attempts: netlists build/python.stamp
+	python3 benches/attempts/run.py doc/attempts.rst --jobs $(JOBS)
+
+# ac readings of the inbuf collector and the outbuf mid node, and the stage levels, at tt, outside CI
+nodes: netlists build/layout/core.gds build/python.stamp
+	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
+	python3 benches/nodes.py doc/nodes.rst
+
+# the short benches once at crossed corners, outside CI
+crossed: netlists build/layout/core.gds build/python.stamp
+	python3 benches/crossed.py doc/crossed.rst
 
 netlists: $(XSCHEM_CELLS:%=build/xschem/%.spice) build/cells/core.spice
 
@@ -23,14 +43,33 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/coil.sym
 	sed -i '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# the layout steps take the klayout module from PYTHON_EXE, or else from a pip install
 build/python.stamp:
 	@mkdir -p build
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
+	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
+	  python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore klayout
 	touch $@
 
-# core is one drawn cell: its own level plus the leaf cells below it
+# core is one drawn cell: its own level plus the leaf cells below it, without the wire-load
+# estimates of the schematic, because the drawn cell brings its own
 build/cells/core.spice: spice/core.spice build/xschem/outbuf.spice build/xschem/isonet.spice build/xschem/bias.spice
 	@mkdir -p build/cells
-	cat $^ > $@
+	cat $^ | sed '/^Cwire_/d' > $@
 
-.PHONY: all test netlists
+# core layout: magic draws it, then rppd gets the block layer that magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds doc/core_layout.png
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py build/python.stamp
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+.PHONY: all test budget attempts nodes crossed netlists layout

@@ -12,22 +12,32 @@ instance's figure, that is of each class's figure times the square root of its c
 class's share is its part of that sum. The prediction assumes independent draws and small
 changes, and counts only the classes listed.
 
-The table below comes from the schematic netlists of core, inbuf, wilk and tapbuf,
-at tt (1.8 V, 27 C). ``make budget`` writes this page.
+In the extracted layout, core is one flat subcircuit with renamed devices, so each class is
+found by the nets at its device terminals. A CE unit, for example, is an npn13G2 whose base is
+ib_p, ib_n, qb_p or qb_n, and a cascode unit is one whose base is vcas and whose collector is an
+ic or qc net. The device moved is one of the I buffer's p half wherever the nets show the side,
+and only its line is changed. The vcas decoupling capacitors of the two buffers share their
+nets, and the bias mirror's own vcas capacitor is told from them by its size. Devices of the
+bias mirror are never moved. In the schematic, the classes are found by instance name in outbuf
+and isonet, and the device is moved in a renamed copy of outbuf that only xbuf_i uses. A kit
+device that fits no class or more than one, or a class with no device, stops the budget.
+
+The table below comes from the extracted layout of core and the schematics of inbuf, wilk and
+tapbuf, at tt (1.8 V, 27 C). ``make budget`` writes this page.
 
 =========================  =====  ============  ===========  ===============  ===========
 Class                      Count  dB a sigma    deg a sigma  Amplitude share  Phase share
 =========================  =====  ============  ===========  ===============  ===========
-CE unit                    24     0.0485        0.094        96.9 %           46.0 %
-cascode unit               24     0.0005        0.101        0.0 %            53.1 %
-collector shunt rppd       4      0.0165        0.005        1.9 %            0.0 %
-base termination rppd      4      0.0110        0.003        0.8 %            0.0 %
-emitter ballast rppd       24     0.0029        0.001        0.4 %            0.0 %
-emitter bypass cmim        12     0.0000        0.001        0.0 %            0.0 %
-vcas decoupling cmim       24     0.0000        0.000        0.0 %            0.0 %
-input match cmim           4      0.0002        0.030        0.0 %            0.8 %
+CE unit                    64     0.0083        0.066        73.4 %           84.1 %
+cascode unit               20     0.0070        0.047        16.5 %           13.6 %
+collector shunt rppd       4      0.0077        0.002        4.0 %            0.0 %
+base termination rppd      4      0.0076        0.016        3.8 %            0.3 %
+emitter ballast rppd       64     0.0015        0.001        2.3 %            0.0 %
+emitter bypass cmim        32     0.0000        0.000        0.0 %            0.0 %
+vcas decoupling cmim       20     0.0000        0.000        0.0 %            0.0 %
+input match cmim           4      0.0001        0.040        0.0 %            2.0 %
 output block cmim          4      0.0000        0.001        0.0 %            0.0 %
 isolation rppd             2      0.0000        0.000        0.0 %            0.0 %
 isolation cmim             2      0.0000        0.000        0.0 %            0.0 %
-Predicted sigma (3 sigma)         0.242 (0.72)  0.68 (2.03)
+Predicted sigma (3 sigma)         0.077 (0.23)  0.57 (1.72)
 =========================  =====  ============  ===========  ===============  ===========

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and a second reading of the plan later added
-three cases (14 to 16). Each row gives the failing case, its severity, the fix taken and the
-bench row or test that now covers it. Rows marked *open* stand in ``signoff/pending`` with their
-reason.
+three cases (14 to 16). The first circuit was then read and run at every corner (17 to 26), and
+the changed plan that answered it was reviewed by one reviewer who had no part in it and had
+only the specification and the changed plan (27 to 33). Each row gives the failing case, its
+severity, the fix taken and the bench row, run or test that now covers it. Rows marked *open*
+stand in ``signoff/pending`` with their reason.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +30,15 @@ reason.
      - Supply power was budgeted quiescent, while every CE stage rectifies its drive (17 % more
        current at a base swing of 2 Vt, 34 % at 3 Vt), which gave 103 to 131 mW.
      - serious
-     - Every base is driven near 1.5 to 2 Vt and the budget counts driven currents.
+     - The budget counts driven currents. The output buffers' bases swing about 1.8 Vt; the
+       input buffer is driven into compression on purpose (case 19).
      - ``tran`` supply_mw at tt with the carrier on (row supply_power)
    * - 3
      - The phase budget counted only diffusion capacitance. The area draw of each npn13G2 also
        moves its junction capacitances, which gave 2.9 to 4 deg at 3 sigma.
      - serious
-     - Separately drawn Nx=1 units at 1 to 1.5 mA under ballast, cascode units drawn apart, base
-       node terminated near 10 ohm, collector node at 35 to 50 ohm.
+     - Separately drawn Nx=1 units under ballast and cascode units drawn apart. The unit count
+       and current were later changed (case 18).
      - ``tran`` imbalance_db and phase_deg, 30 fixed-seed samples at tt (rows
        amplitude_imbalance, phase_mismatch)
    * - 4
@@ -72,7 +75,8 @@ reason.
      - serious
      - The layout fault goes into the core's own configuration of kind analog; the model fault
        is a top-level wiring slip that no block run sees.
-     - *open*: the drawn core and the model do not exist yet, and both faults are pending
+     - fault ``core_bias_wrong_line`` in signoff/core.toml (fails lvs); the model fault is
+       *open* with the model
    * - 9
      - The tap buffer is single-ended, so an emitter-to-emitter ballast bypass does not exist.
      - minor
@@ -128,3 +132,151 @@ reason.
        30, 60, 100 and 200 pH, at every corner. Its largest quiet value (stable_ph) is the layout
        limit for each of those paths; ff_cold oscillates at 200 pH and holds at 100 pH.
      - ``lbase`` idle_dbm at 30 pH at every corner (row quiet_base_inductance) and stable_ph
+
+Review of the first circuit
+---------------------------
+
+The landed schematic was read cell by cell and run at every corner, one model parameter or one
+instance changed at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A copy lost 3.56 dB from tt to ss_hot (-5.45 dBm) and the tap 3.92 dB (-10.39 dBm). At
+       1.38 mA an Nx=1 unit's re and rb exceed its 1/gm and rise 27 % at HBT wcs, so 20 %
+       more current bought only 0.65 dB for 11.9 mW.
+     - serious
+     - Sixteen CE units a side at 0.47 mA, where gain follows current, and a bias reference
+       whose rsil ballast makes every mirrored current rise with temperature. A five-unit
+       input buffer and a 3.8 um tap coupler add drive.
+     - ``tran`` at every corner on the extracted core (rows output_power, tap_power,
+       function); ``make attempts``
+   * - 18
+     - The CE units carried 97.5 % of the amplitude variance (0.74 dB at 3 sigma). The phase
+       (2.54 deg) came 45 % from the CE units and 53 % from the cascode units, and the first
+       repair route (twelve units at 0.7 mA) still failed by single-unit runs.
+     - serious
+     - Sixteen units a side at 0.47 mA, five cascodes, a 6 ohm base termination, 90 ohm
+       collector shunts 6 um wide. Four attempts are recorded in the design failures.
+     - ``tran`` 30 samples at tt on the extracted core (rows amplitude_imbalance,
+       phase_mismatch); ``make budget`` (doc/budget.rst); ``make attempts``
+   * - 19
+     - The input buffer's bases swung 165 mV a side (6.4 Vt), 2.9 dB into compression, while
+       the plan and row 2 said 1.5 to 2 Vt.
+     - serious
+     - The input buffer stays in compression on purpose, because it flattens the copies'
+       level against input power. Its cell text, the README's level plan and row 2 now say so,
+       and the supply figure is read with the carrier on.
+     - ``tran`` supply_mw at tt (row supply_power); the README's level plan
+   * - 20
+     - The input buffer's collector tank crossed zero reactance at 48.9 GHz, against its own
+       comment.
+     - minor
+     - Kept below 58 GHz on purpose (181 pH), because the same coil sets the output impedance
+       that the splitters need. The reason stands beside the coil.
+     - ``make nodes`` (doc/nodes.rst): 47.8 GHz at 181 pH, 56 GHz and iso_db -12.1 dB at
+       ff_cold at 95 pH
+   * - 21
+     - The 500 pH mid-cascode coil moved the mid node's admittance by about 1 %.
+     - minor
+     - Sized from the simulated mid-node admittance (48.9 + j6.8 mS differential): 1 nH
+       cancels 40 % of the susceptance within the phase budget.
+     - ``make nodes``; ``make budget``
+   * - 22
+     - rl_db counted the mixer's 20 fF as chip and read -9.97 dB at tt where the differential
+       S22 of the chip alone is -8.33 dB.
+     - serious
+     - rl_db takes 100 ohm and 10 fF across a copy out of the measured admittance. An
+       ngspice ``.sp`` analysis gave the same -8.33 dB on the first circuit.
+     - ``sparam`` rl_db at every corner (row return_loss)
+   * - 23
+     - supply_mw counted the bench mirror's own branches from vio.
+     - minor
+     - vcc's power plus the iref pin's own (v(iref) times the pin current).
+     - ``tran`` supply_mw (row supply_power); tests/test_post.py
+   * - 24
+     - The iref pin reached 2.157 V at ss_cold against a 2.2 V compliance.
+     - minor
+     - A project row holds the pin at every corner.
+     - ``tran`` iref_v (row iref_compliance)
+   * - 25
+     - Every xschem cell was a grid of devices joined by labels, with no wires.
+     - minor
+     - Redrawn with wires, signal flow left to right and instance arrays on bus nets. Before
+       any resizing, netgen matched each redrawn cell's netlist to its previous one (circuits
+       match uniquely, no property errors, same port order), and the tran figures at tt were
+       unchanged.
+     - reading; the comparison was run once and is not repeated in CI
+   * - 26
+     - tests/cases was ignored by git, so the test inputs were not kept.
+     - minor
+     - Committed, written by tests/make_cases.py.
+     - tests/test_cases.py
+
+Review of the changed plan
+--------------------------
+
+The reviewer rebuilt each block from the kit's models in small decks of its own. Its figures
+below are its own runs, not the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Read without a reference cascode (the changed plan did not repeat it), the reference
+       unit sees 1.65 to 2.25 V collector-emitter.
+     - serious
+     - None needed: the reference is cascoded from vcas since the first circuit (case 4).
+     - ``overdrive`` and ``startup`` vce_peak_v over every npn13G2 (rows overdrive_vce,
+       startup_vce)
+   * - 28
+     - The phase row is not reached by the unit count. Every instance's base-collector
+       capacitance is drawn on its own, so the CE term grows with the square root of the count:
+       1.46 / 1.77 / 1.98 deg at 12 / 16 / 24 units, while the amplitude falls 0.36 / 0.23 /
+       0.06 dB.
+     - serious
+     - A lower base termination (6 ohm) paid for by more input-buffer drive. The budget gives
+       1.71 deg on the schematic and the 30 samples 1.93 deg on the extracted core, inside
+       2 deg with little margin.
+     - ``tran`` 30 samples (row phase_mismatch); ``make budget``
+   * - 29
+     - The mirror ratio and the power budget disagreed (0.61 mA a unit from a 290 ohm ballast,
+       about 109 mW).
+     - serious
+     - 320 ohm ballasts (0.47 mA), and supply power read at -3 dBm with every current
+       counted. The specification sets supply power at -3 dBm, so no -1 dBm power row is run.
+     - ``tran`` supply_mw at tt (row supply_power)
+   * - 30
+     - The kit's corners move rsil and rppd together, so no run skews the reference's rsil
+       against the units' rppd (0.85 mA a unit and 1.2 times ikf in a cascode hot).
+     - minor
+     - No change to the design; both skews are run outside CI.
+     - ``make crossed`` (doc/crossed.rst): skew_hot and skew_cold
+   * - 31
+     - rsil makes ss_hot a candidate worst corner of the iref pin, with a narrow follower.
+     - minor
+     - The follower is 200 um wide; the pin is held at every corner.
+     - ``tran`` iref_v at every corner (row iref_compliance)
+   * - 32
+     - rsil spreads the reference's transconductance, 19 % more loop gain at ff_cold.
+     - minor
+     - None needed beyond the existing compensation.
+     - ``loop`` pm_deg at every corner (row bias_loop_stability)
+   * - 33
+     - The 1 nH mid coil does not null the cascode units' phase term, as first claimed.
+     - minor
+     - The reason beside the coil was corrected (case 21).
+     - ``make budget``

@@ -1,9 +1,12 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. The figures come from block benches run on
-the schematic at 58 GHz while each cell was designed. Those benches are not kept in the project,
-so only the whole-circuit figures of the README can be reproduced from it.
+Each entry gives what failed, its cause and the fix. The entries up to the bias follower come
+from block benches of the first circuit that are not kept in the project. From the output
+buffer's mismatch on, the figures come from whole-circuit runs, on the schematic unless the
+entry says extracted. ``make attempts``, ``make nodes`` and ``make budget`` repeat those of the
+attempts, the node readings and the budget. The others are marked (design run): they come from
+runs of intermediate netlists that no target repeats.
 
 Input buffer output 8 dB short
    A 6 ohm base termination left the three-unit sides with about 52 mS of transconductance at
@@ -29,16 +32,65 @@ Output buffer base bias pulled to 0.82 V
    The input match gives a DC path from the splitter through the series coil and the base
    termination. The input buffer's output is DC-blocked, so the splitter carries no DC.
 
-Output buffer amplitude imbalance 0.79 dB at 3 sigma (limit 0.3 dB), open
-   The kit's area draw also scales re and rb of each unit, which dominate its emitter
-   impedance, and the plan's budget counted the current draw only. A unit moves the gain by
-   about 0.05 dB. Twelve units a side at 0.58 mA gave 0.36 dB at 3 sigma in a block bench, at
-   a cost in phase. The mismatch rows stay open.
+Output buffer amplitude imbalance 0.79 dB and phase mismatch 2.3 deg at 3 sigma
+   The first buffer had six Nx=1 CE units a side at 1.38 mA. The kit's area draw scales each
+   unit's re and rb, which then exceed its 1/gm, so one unit moved a copy by 0.05 dB a sigma.
+   Each CE unit's base-collector capacitance and each cascode unit's collector capacitance moved
+   it by about 0.1 deg. Four recorded attempts followed, each a whole-circuit run on the
+   schematic. ``make attempts`` reruns all of them and writes their figures to the attempts
+   page (doc/attempts.rst).
 
-Output buffer phase mismatch 2.3 deg at 3 sigma (limit 2 deg), open
-   Each cascode unit's junction capacitance sits on the 33 ohm collector node (about 0.1 deg a
-   unit) and each CE unit's input capacitance on the 15 ohm base node (about 0.1 deg a unit).
-   A 10 ohm base termination gave 0.41 deg sigma but -5.5 dBm out.
+   1. Twelve CE units a side near 0.75 mA with six cascodes, 15 ohm termination and the first
+      circuit's other blocks. The amplitude term fell threefold, but the phase stayed near
+      2 deg. The tap missed -10 dBm at ss_hot, and the supply came to about 102 mW.
+   2. Twenty-four units a side near 0.45 mA. The amplitude term all but vanished (0.08 dB at
+      3 sigma). The phase rose to about 2.3 deg, because every instance's base-collector
+      capacitance is drawn on its own, so that term grows with the square root of the count.
+      A unit's phase term comes mostly from cjep, cjc and cbco, with the mid node swinging
+      1.8 times the base, and not from the base node's input capacitance.
+   3. Sixteen units a side near 0.52 mA, five cascodes and a 7 ohm termination, with a
+      temperature-rising bias reference (rsil ballast), a four-unit input buffer and a 3.8 um
+      tap coupler for the corners. Every corner row was met. The budget predicted 1.80 deg,
+      but the 30 samples gave 2.2 to 2.3 deg.
+   4. The same buffer with a 6 ohm termination, 320 ohm ballasts (0.47 mA a unit) and a
+      five-unit input buffer, whose extra drive pays for the lower termination. On the
+      extracted core the 30 samples give 0.26 dB and 1.93 deg, both within the limits with
+      little margin.
+
+Collector tank of the input buffer below 58 GHz
+   The 255 pH collector coil put the node's reactance to zero near 49 GHz. Retuned to 95 pH
+   (56 GHz with five units), the coil also moved the output impedance that the splitters
+   see, and iso_db fell to -12 dB at ff_cold. The coil is 181 pH, with the reason beside it,
+   and ``make nodes`` gives both readings.
+
+Mid-cascode coil without a job
+   At 500 pH the coil moved the mid node by about 1 %. Without a coil the node reads
+   48.9 + j6.8 mS differentially at 58 GHz, so the cascode inputs set it. A coil that
+   resonates the 6.8 mS (405 pH) raised the cascode units' phase term from 0.015 to 0.043 deg
+   a sigma (design run). 1 nH cancels 40 % of the susceptance within the phase budget.
+
+Tap buffer cascode at 1.58 V with the larger coupler
+   The 3.8 um coupler raised the tap by 4 dB at ss_hot, and at ff_cold with -1 dBm in the tap
+   cascode reached 1.58 V against the 1.6 V limit (design run). A 150 pH collector coil in place of
+   180 pH brought it to 1.49 V and left the tap at -7.7 dBm at ss_hot.
+
+Return loss -4.7 dB on the extracted core
+   The drawn collector lines add about 48 fF to each output collector, and with the 200 pH
+   load coil the return loss fell to -4.7 dB at ss_cold and the copies lost 0.9 dB at tt (design run).
+   A 100 pH coil resonates the added capacitance, and a 90 ohm collector shunt in place of
+   105 ohm brings the return loss to -7.8 dB at ss_cold, at a cost of 0.5 dB of output.
+
+Operating points lost at ss_hot
+   With the rsil reference the loop deck found no operating point at ss_hot (timestep too small
+   in the transient fallback), and on the extracted core the startup deck stopped at 210 ns
+   with a timestep too small in an input buffer unit (design runs). A 1 Tohm shunt on every
+   node (the ngspice option rshunt, set for every run of the configuration) lets both converge.
+   pm_deg then reads 84 deg and settle_ns 223 ns there, in line with the other corners.
+
+Base termination and first ballast under the rppd length rule
+   A 0.41 um ballast and a 0.485 um termination are shorter than the kit's 0.5 um minimum
+   (Rppd.e), so the drawn core could not pass DRC and LVS together. Every rppd in the core is
+   now at least 0.5 um long.
 
 Bias follower too narrow
    At 10 to 120 um the follower's Vgs with body effect put the iref pin at 2.2 to 2.3 V at

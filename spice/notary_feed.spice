@@ -8,24 +8,7 @@ xin in_p in_n o_p o_n vb_in vcas vcc vss inbuf
 xsplit_p o_p a_p b_p vss wilk
 xsplit_n o_n a_n b_n vss wilk
 xtap o_p o_n tap vb_tap vcas vcc vss tapbuf
-xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
-+ qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
-
-* output buffer coils
-* the mid coil is 1 nh because that value nulls the cascode units' phase mismatch term
-* (make budget), and 200 ph at the collector holds the return loss at ss_cold
-xmatch_ip a_p ib_p coil l=80p
-xmatch_in a_n ib_n coil l=80p
-xmid_i im_p im_n coil l=1n
-xload_ip ic_p vcc coil l=200p
-xload_in ic_n vcc coil l=200p
-xtail_i itail vss coil l=40p
-xmatch_qp b_p qb_p coil l=80p
-xmatch_qn b_n qb_n coil l=80p
-xmid_q qm_p qm_n coil l=1n
-xload_qp qc_p vcc coil l=200p
-xload_qn qc_n vcc coil l=200p
-xtail_q qtail vss coil l=40p
+xbuffers a_p a_n b_p b_n i_p i_n q_p q_n iref gate vb_in vb_tap vcas vcc vss buffers
 
 * wire loads between undrawn cells
 cwire_o_p o_p vss 4f
@@ -35,3 +18,27 @@ cwire_a_n a_n vss 4f
 cwire_b_p b_p vss 4f
 cwire_b_n b_n vss 4f
 .ends feed
+
+* the drawn core with the output buffers' coils, which sit outside it
+.subckt buffers a_p a_n b_p b_n i_p i_n q_p q_n iref gate vb_in vb_tap vcas vcc vss
+xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
++ qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
+
+* the mid node is 48.9 + j6.8 ms differential at 58 ghz without its coil, so the cascode inputs
+* set it; 1 nh cancels 40 % of the susceptance, while a full 405 ph resonance raises the cascode
+* units' phase term from 0.015 to 0.043 deg a sigma (make budget)
+* 100 ph at the collector resonates the drawn collector line with the 90 ohm shunt, for the
+* return loss at ss_cold
+xmatch_ip a_p ib_p coil l=80p
+xmatch_in a_n ib_n coil l=80p
+xmid_i im_p im_n coil l=1n
+xload_ip ic_p vcc coil l=100p
+xload_in ic_n vcc coil l=100p
+xtail_i itail vss coil l=40p
+xmatch_qp b_p qb_p coil l=80p
+xmatch_qn b_n qb_n coil l=80p
+xmid_q qm_p qm_n coil l=1n
+xload_qp qc_p vcc coil l=100p
+xload_qn qc_n vcc coil l=100p
+xtail_q qtail vss coil l=40p
+.ends buffers

@@ -33,7 +33,7 @@ NR1 1 bn 2 model w=w
 +nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))' ; sigmas of rsh
 .ends rppd
 """
-CLASSES = [("amplifier", "buffer", "xqamp_*"), ("load", "buffer", "xrload")]
+CLASSES = [("amplifier", "buffer", "xqamp_*", "npn13g2 * * *"), ("load", "buffer", "xrload", "rppd * *")]
 
 
 def circuit():
@@ -61,7 +61,7 @@ def test_counts_come_from_the_netlist():
     assert members["amplifier"][0] == [("xdut", "top"), ("x1", "buffer"), ("xqamp_1", "npn13g2")]
 
 
-@pytest.mark.parametrize("classes", [CLASSES[:1], CLASSES + [("spare", "buffer", "xcspare")]])
+@pytest.mark.parametrize("classes", [CLASSES[:1], CLASSES + [("spare", "buffer", "xcspare", "cap_cmim * *")]])
 def test_a_device_in_no_class_or_an_empty_class_fails(classes):
     with pytest.raises(budget.BudgetError):
         budget.classify(circuit()[1], classes)
@@ -86,3 +86,61 @@ def test_only_the_first_copy_moves():
     assert "x2 b vss buffer" in added
     assert "XQamp_1 out in e vss npn13g2_moved Nx=1 draw_qarea=-1" in added
     assert "XQamp_2 out in e vss npn13G2 Nx=1" in added
+
+
+# an extracted core: one flat subcircuit with renamed devices and generated inner nets
+FLAT = """.subckt core ib_p im_p ic_p itail qb_p qm_p qc_p qtail iref vcas vcc vss
+X1 qm_p qb_p emitter_ vss npn13G2 nx=1
+X2 im_p ib_p emitter vss npn13G2 nx=1
+X3 im_p ib_p emitter__ vss npn13G2 nx=1
+X4 emitter itail vss rppd l=1.58u w=1.5u
+X5 vcc ic_p vss rppd l=1.81u w=6u
+X6 qc_p vcc vss rppd l=1.81u w=6u
+X7 vcas vss cap_cmim l=20u w=20u
+X8 vcas vss cap_cmim l=36.5u w=36.5u
+X9 iref iref vcas vss npn13G2 nx=10
+C1 emitter vss 1.2e-15
+.ends core
+.subckt spare a vss
+X1 a vss vss rppd l=1u w=1u
+.ends spare
+"""
+FLAT_CLASSES = [row for row in budget.CLASSES
+                if row[0] in ("CE unit", "emitter ballast rppd", "collector shunt rppd", "vcas decoupling cmim")]
+
+
+def flat(extra=""):
+    lines = budget.logical_lines(FLAT.replace(".ends core", extra + ".ends core"))
+    return lines, budget.flat_devices(lines, "core")
+
+
+def test_a_flat_core_is_classified_by_its_terminals():
+    members = budget.by_terminals(flat()[1], FLAT_CLASSES)
+    assert [len(found) for found in members.values()] == [3, 2, 1, 1]
+    assert [device.name for device in members["CE unit"]] == ["x2", "x3", "x1"]
+    assert members["emitter ballast rppd"][0].nets == ["ie_p", "itail", "vss"]
+    assert members["vcas decoupling cmim"][0].name == "x7"
+
+
+@pytest.mark.parametrize("extra", ["X10 ic_p vss vss rppd l=1u w=1u\n", "X10 vcas vss cap_cmim l=9u w=9u\n"])
+def test_a_flat_device_in_no_class_fails(extra):
+    with pytest.raises(budget.BudgetError, match="x10"):
+        budget.by_terminals(flat(extra)[1], FLAT_CLASSES)
+
+
+def test_an_empty_flat_class_fails():
+    with pytest.raises(budget.BudgetError, match="isolation cmim"):
+        budget.by_terminals(flat()[1], FLAT_CLASSES + [budget.CLASSES[-1]])
+
+
+def test_only_the_line_of_the_flat_device_moves():
+    lines, devices = flat()
+    device = budget.by_terminals(devices, FLAT_CLASSES)["CE unit"][0]
+    moved = budget.moved_cells(lines, device, "qarea", 1)
+    assert [line for line in moved if line not in lines] == ["X2 im_p ib_p emitter vss npn13g2_moved nx=1 draw_qarea=1"]
+    assert len(moved) == len(lines)
+
+
+def test_the_page_names_its_netlists_and_corner():
+    page = budget.document(FIRST_CUT, ["core"], ["inbuf", "wilk"], "tt, 1.8 V, 27 C")
+    assert "from the extracted layout of core and the schematics of inbuf and wilk, at tt (1.8 V, 27 C)." in " ".join(page.split())
