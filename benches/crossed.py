@@ -1,45 +1,53 @@
 """Run the short benches once at the crossed corners of benches/crossed.toml and write
 doc/crossed.rst. Outside CI; the locked corners stay as they are."""
+import concurrent.futures
+import os
 import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from notaryfeed import rst
+
 CONFIG = "benches/crossed.toml"
-CORNERS = ["ss_cold_high", "ff_hot_low", "slow_hbt_fast_passives", "fast_hbt_slow_passives"]
-BENCHES = ["tran", "sparam", "loop", "quiet", "startup", "overdrive"]
-SHOWN = ["pout_dbm", "tap_dbm", "margin_db", "supply_mw", "iref_v", "rl_db", "iso_db", "pm_deg",
-         "idle_dbm", "settle_ns", "vce_peak_v"]
+CORNERS = ["ss_cold_high", "ff_hot_low", "slow_hbt_fast_passives", "fast_hbt_slow_passives", "skew_hot", "skew_cold"]
+SHOWN = {
+    "tran": ["pout_dbm", "tap_dbm", "margin_db", "supply_mw", "iref_v"],
+    "sparam": ["rl_db", "iso_db"],
+    "loop": ["pm_deg"],
+    "quiet": ["idle_dbm"],
+    "startup": ["settle_ns", "vce_peak_v"],
+    "overdrive": ["vce_peak_v"],
+}
 
 
 def figures(bench, corner):
+    """The bench's figures at one corner; a run with no figures line reads 'failed'."""
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                             capture_output=True, text=True)
-    line = re.search(rf"^{bench} {corner}: (.*)$", result.stdout, re.M)
-    if result.returncode or not line:
-        return {name: "failed" for name in SHOWN}
+    line = re.search(rf"^{bench} {corner}: (\w+=.*)$", result.stdout, re.M)
+    if not line:
+        return {name: "failed" for name in SHOWN[bench]}
     pairs = dict(pair.split("=", 1) for pair in line.group(1).split(", "))
-    return {name: value.split("..")[0] for name, value in pairs.items()}
+    return {name: pairs.get(name, "none").split("..")[0] for name in SHOWN[bench]}
 
 
 def main(output):
-    table = {corner: {} for corner in CORNERS}
-    for corner in CORNERS:
-        for bench in BENCHES:
-            table[corner].update(figures(bench, corner))
-    header = ["Figure"] + CORNERS
-    rows = [[name] + [table[corner].get(name, "none") for corner in CORNERS] for name in SHOWN]
-    widths = [max(len(str(row[index])) for row in rows + [header]) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    text = "\n".join(lines)
+    # one bench's runs share a folder, so benches go in parallel and corners one after another
+    def bench_runs(bench):
+        return {corner: figures(bench, corner) for corner in CORNERS}
+
+    with concurrent.futures.ThreadPoolExecutor(len(SHOWN)) as pool:
+        found = dict(zip(SHOWN, pool.map(bench_runs, SHOWN)))
+    rows = [[f"{bench}.{name}"] + [found[bench][corner][name] for corner in CORNERS]
+            for bench, names in SHOWN.items() for name in names]
+    text = rst.table(["Figure"] + CORNERS, rows)
     with open(output, "w") as handle:
         handle.write("Crossed corners\n===============\n\n")
         handle.write("Written by ``make crossed`` (benches/crossed.py): the benches tran, sparam, loop, quiet,\n"
                      "startup and overdrive, once at each corner of benches/crossed.toml with no mismatch\n"
                      "samples, on the netlists that signoff/notary_feed.toml simulates.\n\n")
-        handle.write(text + "\n")
+        handle.write(text)
     print(text)
 
 

@@ -7,6 +7,9 @@ import shutil
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from notaryfeed import raw, rst, spectrum
+
 RUN = "build/signoff/notary_feed.sim.tran"
 CONTROL = """.control
 set num_threads=1
@@ -76,6 +79,9 @@ def isolation_with_tank(coil, corner="ff_cold"):
     for item in ("xschem", "spice", "signoff", "benches", "notaryfeed", "Makefile"):
         copy = shutil.copytree if os.path.isdir(item) else shutil.copy
         copy(item, os.path.join(folder, item))
+    # the input buffer is not drawn, so the core's layout is the same
+    os.makedirs(os.path.join(folder, "build", "layout"))
+    shutil.copy(os.path.join("build", "layout", "core.gds"), os.path.join(folder, "build", "layout"))
     subprocess.run(["sed", "-i", f"s/l=181p/l={coil}/g", os.path.join(folder, "xschem", "inbuf.sch")], check=True)
     subprocess.run(["make", "netlists"], cwd=folder, check=True, capture_output=True)
     result = subprocess.run(["signoff", "sim", "signoff/notary_feed.toml", "sparam", "--corner", corner, "--samples", "0"],
@@ -103,8 +109,6 @@ LEVELS = [
 
 def levels(folder):
     """Carrier amplitude a side at each stage, from the tran deck with the inner nodes saved."""
-    sys.path.insert(0, os.getcwd())
-    from notaryfeed import raw, spectrum
     run = open(os.path.join(folder, "run.sp")).read()
     names = " ".join(f"v({node})" for _, node in LEVELS)
     run = re.sub(r"(?m)^save .*$", f"save {names}", run)
@@ -123,14 +127,6 @@ def levels(folder):
     return rows
 
 
-def rst_table(header, rows):
-    widths = [max(len(row[index]) for row in rows + [header]) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows] + [rule]
-    return "\n".join(lines)
-
-
 def main(output):
     folder = os.path.join(RUN, "spec", "tran", "tt")
     rows = []
@@ -145,18 +141,19 @@ def main(output):
         rows.append((label, f"{float(crossing) / 1e9:.1f}" if crossing else "none",
                      f"{float(figures['z58_ohm']):.1f}",
                      f"{float(figures['g58_ms']) * 1e3:.1f} + j{float(figures['b58_ms']) * 1e3:.2f}"))
-    lines = [rst_table(("Node", "Im(Z)=0, GHz", "abs(Z) at 58 GHz, ohm", "Y at 58 GHz, mS"), rows)]
-    level_table = rst_table(("Node, positive side", "Carrier, mV peak", "Vt"), levels(folder))
+    node_table = rst.table(("Node", "Im(Z)=0, GHz", "abs(Z) at 58 GHz, ohm", "Y at 58 GHz, mS"), rows)
+    level_table = rst.table(("Node, positive side", "Carrier, mV peak", "Vt"), levels(folder))
     isolation = isolation_with_tank("95p")
     with open(output, "w") as handle:
         handle.write("Node readings\n=============\n\n")
         handle.write("Written by ``make nodes`` (benches/nodes.py): a 1 A AC current into the node, carrier off,\n"
-                     "at tt on the netlists that signoff/notary_feed.toml simulates.\n\n")
-        handle.write("\n".join(lines) + "\n\n")
+                     "at tt on the netlists that signoff/notary_feed.toml simulates: the extracted core and the\n"
+                     "schematics of the undrawn cells.\n\n")
+        handle.write(node_table + "\n")
         handle.write(f"With 95 pH at the inbuf collectors, sparam reads iso_db = {isolation:.1f} dB at ff_cold.\n\n")
         handle.write("Carrier levels at tt with -3 dBm in, from the tran deck with the inner nodes saved:\n\n")
-        handle.write(level_table + "\n")
-    print("\n".join(lines))
+        handle.write(level_table)
+    print(node_table)
     print(f"iso_db with a 95 pH tank at ff_cold: {isolation:.1f} dB")
     print(level_table)
 

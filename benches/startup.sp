@@ -1,6 +1,8 @@
 startup: vcc ramps in 100 ns, with the reference first and 200 ns late
 .include spice/notary_feed.spice
 .include benches/fixture.spice
+* gear integration, because the late reference's arrival stops the trapezoidal run at hot corners
+.option method=gear
 .param vstart={vdd} istart=0.5m idelay=1p
 vvcc vcc 0 pwl(0 {vstart} 100n {vdd})
 vvio vio 0 {vio}

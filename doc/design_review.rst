@@ -30,7 +30,7 @@ stand in ``signoff/pending`` with their reason.
      - Supply power was budgeted quiescent, while every CE stage rectifies its drive (17 % more
        current at a base swing of 2 Vt, 34 % at 3 Vt), which gave 103 to 131 mW.
      - serious
-     - The budget counts driven currents. The output buffers' bases swing about 1.8 Vt; the
+     - The budget counts driven currents. The output buffers' bases swing about 1.6 Vt; the
        input buffer is driven into compression on purpose (case 19).
      - ``tran`` supply_mw at tt with the carrier on (row supply_power)
    * - 3
@@ -128,9 +128,10 @@ stand in ``signoff/pending`` with their reason.
        0 pH on schematic and extraction alike.
      - serious
      - The bench lbase repeats the quiet run with a wire inductance in series with every
-       cascode base on vcas and with the return of every vcas decoupling cap (42 places), at
+       cascode base on vcas and with the return of every vcas decoupling cap (62 places), at
        30, 60, 100 and 200 pH, at every corner. Its largest quiet value (stable_ph) is the layout
-       limit for each of those paths; ff_cold oscillates at 200 pH and holds at 100 pH.
+       limit for each of those paths. On the extracted core ff_cold oscillates at 100 pH and
+       holds at 60 pH, and the drawn paths are 6.3 um (base to plate) and 6.6 um (plate to tie).
      - ``lbase`` idle_dbm at 30 pH at every corner (row quiet_base_inductance) and stable_ph
 
 Review of the first circuit
@@ -181,13 +182,14 @@ instance changed at a time.
      - minor
      - Kept below 58 GHz on purpose (181 pH), because the same coil sets the output impedance
        that the splitters need. The reason stands beside the coil.
-     - ``make nodes`` (doc/nodes.rst): 47.8 GHz at 181 pH, 56 GHz and iso_db -12.1 dB at
+     - ``make nodes`` (doc/nodes.rst): 47.7 GHz at 181 pH, 55.6 GHz and iso_db -12.1 dB at
        ff_cold at 95 pH
    * - 21
      - The 500 pH mid-cascode coil moved the mid node's admittance by about 1 %.
      - minor
-     - Sized from the simulated mid-node admittance (48.9 + j6.8 mS differential): 1 nH
-       cancels 40 % of the susceptance within the phase budget.
+     - Sized from the simulated mid-node admittance (45.9 + j10.3 mS differential on the
+       extracted core): 1 nH cancels a quarter of the susceptance within the phase budget,
+       where a resonating coil tripled the cascode units' phase term.
      - ``make nodes``; ``make budget``
    * - 22
      - rl_db counted the mixer's 20 fF as chip and read -9.97 dB at tt where the differential
@@ -263,7 +265,8 @@ below are its own runs, not the project's.
      - The kit's corners move rsil and rppd together, so no run skews the reference's rsil
        against the units' rppd (0.85 mA a unit and 1.2 times ikf in a cascode hot).
      - minor
-     - No change to the design; both skews are run outside CI.
+     - No change to the design yet. Both skews run outside CI; skew_hot misses the output
+       power (-4.22 dBm) and stands in ``signoff/pending``, skew_cold holds (-3.68 dBm).
      - ``make crossed`` (doc/crossed.rst): skew_hot and skew_cold
    * - 31
      - rsil makes ss_hot a candidate worst corner of the iref pin, with a narrow follower.

@@ -36,38 +36,42 @@ Output buffer amplitude imbalance 0.79 dB and phase mismatch 2.3 deg at 3 sigma
    The first buffer had six Nx=1 CE units a side at 1.38 mA. The kit's area draw scales each
    unit's re and rb, which then exceed its 1/gm, so one unit moved a copy by 0.05 dB a sigma.
    Each CE unit's base-collector capacitance and each cascode unit's collector capacitance moved
-   it by about 0.1 deg. Four recorded attempts followed, each a whole-circuit run on the
-   schematic. ``make attempts`` reruns all of them and writes their figures to the attempts
-   page (doc/attempts.rst).
+   it by about 0.1 deg. Four recorded attempts followed. ``make attempts`` reruns each of them
+   on the schematic and writes its figures to the attempts page (doc/attempts.rst). The
+   schematic core carries no wire estimates since the core was drawn, and the last attempt's
+   100 pH load coils suit the extracted collector lines, so its schematic copies read lower
+   than the extracted ones.
 
    1. Twelve CE units a side near 0.75 mA with six cascodes, 15 ohm termination and the first
-      circuit's other blocks. The amplitude term fell threefold, but the phase stayed near
-      2 deg. The tap missed -10 dBm at ss_hot, and the supply came to about 102 mW.
-   2. Twenty-four units a side near 0.45 mA. The amplitude term all but vanished (0.08 dB at
-      3 sigma). The phase rose to about 2.3 deg, because every instance's base-collector
-      capacitance is drawn on its own, so that term grows with the square root of the count.
-      A unit's phase term comes mostly from cjep, cjc and cbco, with the mid node swinging
-      1.8 times the base, and not from the base node's input capacitance.
+      circuit's other blocks. The budget's amplitude term fell to 0.36 dB at 3 sigma, but the
+      30 samples still gave 0.43 dB and 2.54 deg, the tap missed -10 dBm at ss_hot
+      (-10.83 dBm) and the supply came to 100.2 mW.
+   2. Twenty-four units a side near 0.45 mA. The amplitude fell to 0.16 dB, and the phase rose
+      to 2.34 deg, because every instance's base-collector capacitance is drawn on its own,
+      so that term grows with the square root of the count. A unit's phase term comes mostly
+      from cjep, cjc and cbco, with the mid node swinging about twice the base, and not from
+      the base node's input capacitance. The tap fell to -12.07 dBm at ss_hot.
    3. Sixteen units a side near 0.52 mA, five cascodes and a 7 ohm termination, with a
       temperature-rising bias reference (rsil ballast), a four-unit input buffer and a 3.8 um
-      tap coupler for the corners. Every corner row was met. The budget predicted 1.80 deg,
-      but the 30 samples gave 2.2 to 2.3 deg.
+      tap coupler for the corners. Copies and tap held at ss_hot (-2.93 and -8.46 dBm). The
+      budget predicted 0.24 dB and 1.81 deg, the 30 samples gave 0.32 dB and 2.29 deg.
    4. The same buffer with a 6 ohm termination, 320 ohm ballasts (0.47 mA a unit) and a
-      five-unit input buffer, whose extra drive pays for the lower termination. On the
-      extracted core the 30 samples give 0.26 dB and 1.93 deg, both within the limits with
-      little margin.
+      five-unit input buffer, whose extra drive pays for the lower termination. The schematic
+      gives 0.26 dB and 1.74 deg from the 30 samples, and the extracted core 0.26 dB and
+      1.93 deg in the sign-off run, both within the limits with little margin.
 
 Collector tank of the input buffer below 58 GHz
    The 255 pH collector coil put the node's reactance to zero near 49 GHz. Retuned to 95 pH
-   (56 GHz with five units), the coil also moved the output impedance that the splitters
-   see, and iso_db fell to -12 dB at ff_cold. The coil is 181 pH, with the reason beside it,
+   (55.6 GHz with five units), the coil also moved the output impedance that the splitters
+   see, and iso_db fell to -12.1 dB at ff_cold. The coil is 181 pH, with the reason beside it,
    and ``make nodes`` gives both readings.
 
 Mid-cascode coil without a job
    At 500 pH the coil moved the mid node by about 1 %. Without a coil the node reads
-   48.9 + j6.8 mS differentially at 58 GHz, so the cascode inputs set it. A coil that
-   resonates the 6.8 mS (405 pH) raised the cascode units' phase term from 0.015 to 0.043 deg
-   a sigma (design run). 1 nH cancels 40 % of the susceptance within the phase budget.
+   45.9 + j10.3 mS differentially at 58 GHz on the extracted core, so the cascode inputs set
+   it. On the schematic a 400 pH coil, near resonance, raised the cascode units' phase term
+   from 0.015 to 0.043 deg a sigma (design run). 1 nH cancels a quarter of the susceptance
+   and stays within the phase budget.
 
 Tap buffer cascode at 1.58 V with the larger coupler
    The 3.8 um coupler raised the tap by 4 dB at ss_hot, and at ff_cold with -1 dBm in the tap
@@ -82,10 +86,11 @@ Return loss -4.7 dB on the extracted core
 
 Operating points lost at ss_hot
    With the rsil reference the loop deck found no operating point at ss_hot (timestep too small
-   in the transient fallback), and on the extracted core the startup deck stopped at 210 ns
-   with a timestep too small in an input buffer unit (design runs). A 1 Tohm shunt on every
-   node (the ngspice option rshunt, set for every run of the configuration) lets both converge.
-   pm_deg then reads 84 deg and settle_ns 223 ns there, in line with the other corners.
+   in the transient fallback), and on the extracted core the startup deck stopped at 210 ns,
+   just after the late reference arrives, with a timestep too small in an input buffer unit
+   (design runs). A 1 Tohm shunt on every node (the ngspice option rshunt, set for every run of
+   the configuration) mends the loop deck and ss_hot. The crossed corner skew_hot still
+   stopped the startup deck, and gear integration in that deck mends it there too.
 
 Base termination and first ballast under the rppd length rule
    A 0.41 um ballast and a 0.485 um termination are shorter than the kit's 0.5 um minimum

@@ -11,7 +11,7 @@ import textwrap
 import tomllib
 from collections import namedtuple
 
-from . import post
+from . import post, rst
 
 # class, cell that holds it and instance names there, and the kit device and terminal nets in the flat core
 CLASSES = [
@@ -268,17 +268,11 @@ def predict(rows):
 
 def table(rows):
     shares, db_sigma, deg_sigma = predict(rows)
-    body = [["Class", "Count", "dB a sigma", "deg a sigma", "Amplitude share", "Phase share"]]
+    body = []
     for (name, count, db, deg), (amplitude, phase) in zip(rows, shares):
         body.append([name, str(count), f"{db:.4f}", f"{deg:.3f}", f"{100 * amplitude:.1f} %", f"{100 * phase:.1f} %"])
     body.append(["Predicted sigma (3 sigma)", "", f"{db_sigma:.3f} ({3 * db_sigma:.2f})", f"{deg_sigma:.2f} ({3 * deg_sigma:.2f})", "", ""])
-    widths = [max(len(row[column]) for row in body) for column in range(len(body[0]))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(body[0]), rule, *map(line, body[1:]), rule]) + "\n"
+    return rst.table(["Class", "Count", "dB a sigma", "deg a sigma", "Amplitude share", "Phase share"], body)
 
 
 def names(items):

@@ -24,9 +24,9 @@ cwire_b_n b_n vss 4f
 xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
 + qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
 
-* the mid node is 48.9 + j6.8 ms differential at 58 ghz without its coil, so the cascode inputs
-* set it; 1 nh cancels 40 % of the susceptance, while a full 405 ph resonance raises the cascode
-* units' phase term from 0.015 to 0.043 deg a sigma (make budget)
+* the mid node is 45.9 + j10.3 ms differential at 58 ghz without its coil (make nodes), so the
+* cascode inputs set it; 1 nh cancels a quarter of the susceptance, while a coil that resonates
+* it raised the cascode units' phase term about threefold in a budget run
 * 100 ph at the collector resonates the drawn collector line with the 90 ohm shunt, for the
 * return loss at ss_cold
 xmatch_ip a_p ib_p coil l=80p

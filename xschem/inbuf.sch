@@ -139,8 +139,8 @@ T {vcas decoupling} 470 -345 0 0 0.2 0.2 {}
 T {collector coil 181 pH, tuned below
 58 GHz on purpose because it also
 sets the 35 to 80 ohm output that the
-splitters need for isolation, a 95 pH
-coil tuned to 58 GHz gives -12 dB} 530 -465 0 0 0.2 0.2 {}
+splitters need for isolation; at 95 pH
+(real near 56 GHz) iso_db is -12 dB} 530 -465 0 0 0.2 0.2 {}
 T {collector shunt
 68 ohm} 1150 -430 0 0 0.2 0.2 {}
 T {wire estimate} 1175 -260 0 0 0.2 0.2 {}
@@ -162,8 +162,8 @@ T {vcas decoupling} 470 295 0 0 0.2 0.2 {}
 T {collector coil 181 pH, tuned below
 58 GHz on purpose because it also
 sets the 35 to 80 ohm output that the
-splitters need for isolation, a 95 pH
-coil tuned to 58 GHz gives -12 dB} 530 175 0 0 0.2 0.2 {}
+splitters need for isolation; at 95 pH
+(real near 56 GHz) iso_db is -12 dB} 530 175 0 0 0.2 0.2 {}
 T {collector shunt
 68 ohm} 1150 210 0 0 0.2 0.2 {}
 T {wire estimate} 1175 380 0 0 0.2 0.2 {}

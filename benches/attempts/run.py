@@ -8,10 +8,12 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+from notaryfeed import rst
+
 HERE = os.path.join(ROOT, "benches", "attempts")
 TARGETS = {"notary_feed": "spice/notary_feed.spice"}
 COPIED = ["xschem", "spice", "signoff", "benches", "notaryfeed", "Makefile"]
-FIGURES = ("pout_dbm", "tap_dbm", "supply_mw")
 
 
 def prepare(name, folder):
@@ -34,7 +36,11 @@ def prepare(name, folder):
     for script in sorted(os.listdir(os.path.join(HERE, name))):
         cell = script[:-len(".sed")]
         target = os.path.join(folder, TARGETS.get(cell, f"xschem/{cell}.sch"))
+        before = open(target).read()
         subprocess.run(["sed", "-i", "-f", os.path.join(HERE, name, script), target], check=True)
+        # a script that no longer matches the design would rerun the design itself
+        if open(target).read() == before:
+            raise RuntimeError(f"{name}/{script} changes nothing in {target}")
 
 
 def run(folder, *command, missed_rows_allowed=False):
@@ -91,11 +97,7 @@ def table(results):
             f"{figures['phase']:.2f}",
             f"{figures['budget'][0]} / {figures['budget'][1]}",
         ))
-    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows[1:]]
-    return "\n".join(lines + [rule])
+    return rst.table(rows[0], rows[1:])
 
 
 def main():
@@ -111,7 +113,7 @@ def main():
                      "design with the sed edits of its folder in benches/attempts, simulated on the schematic:\n"
                      "tran at tt with the 30 fixed-seed mismatch samples, tran at ss_hot, and the mismatch\n"
                      "budget at tt.\n\n")
-        handle.write(table(results) + "\n")
+        handle.write(table(results))
     print(table(results))
 
 

@@ -1,2 +1,2 @@
 s/coil l=1n/coil l=500p/
-s/coil l=200p/coil l=170p/
+s/coil l=100p/coil l=170p/

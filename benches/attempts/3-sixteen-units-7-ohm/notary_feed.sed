@@ -1,0 +1,1 @@
+s/coil l=100p/coil l=200p/

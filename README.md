@@ -5,8 +5,9 @@ VCO's differential carrier, isolates the VCO with a cascode input buffer, splits
 a lumped-element Wilkinson splitter and delivers two matched differential copies of at least
 -4 dBm to the I and Q mixers, whose own hybrids make the 90 degree split. A cap_cmim coupler on
 the input buffer's output feeds a single-ended tap buffer for the PLL divider. One bias mirror
-sets every stage's current from a 0.5 mA reference. The supply is 1.71 to 1.89 V from -20 to
-85 C.
+sets every stage's current from a 0.5 mA reference, and its reference ballast is rsil, so every
+mirrored current rises with temperature and the gain holds hot. The supply is 1.71 to 1.89 V
+from -20 to 85 C.
 
 ```
                          coupler             tapbuf
@@ -23,8 +24,15 @@ sets every stage's current from a 0.5 mA reference. The supply is 1.71 to 1.89 V
   iref -->[ bias ]--> vb lines to every stage, vcas to every cascode base
 ```
 
-The drawn core (a later step) holds both output buffers, both isolation networks and the bias
-mirror. Coils are lumped models with a Q of 15 at 60 GHz and sit outside the core.
+Each output buffer has sixteen Nx=1 CE units a side at 0.47 mA under their own ballasts and five
+cascode units a side, so that the kit's area draw of each instance averages out of the copies'
+match. The core holds both output buffers, both isolation networks and the bias mirror. It is
+drawn in Magic by `layout/core.tcl` (570 by 200 um). The I and Q buffers are mirror images about
+the vertical axis, the isolation networks and the bias reference sit on that axis, and the
+extracted netlist replaces the schematic in every bench. Coils are lumped models with a Q of 15
+at 60 GHz and sit outside the core.
+
+![core layout](doc/core_layout.png)
 
 ## Ports
 
@@ -38,32 +46,74 @@ mirror. Coils are lumped models with a Q of 15 at 60 GHz and sit outside the cor
 | vcc | supply | 1.71 to 1.89 V |
 | vss | ground | |
 
+## Level plan
+
+Carrier at tt with -3 dBm in, positive side, from `make nodes` (doc/nodes.rst) on the extracted
+core. The input buffer is driven into compression on purpose, so the copies follow the input
+level less than one for one. The output buffers' bases swing about 1.6 Vt. Supply power is read
+with the carrier on and counts vcc and the iref pin, about 99 mW at tt.
+
+| Node | Carrier, mV peak | Vt |
+|---|---|---|
+| carrier pin in_p | 146 | 5.7 |
+| input buffer base | 154 | 6.0 |
+| input buffer output o_p | 173 | 6.7 |
+| splitter output a_p | 235 | 9.1 |
+| output buffer base | 43 | 1.6 |
+| output buffer mid node | 81 | 3.1 |
+| output buffer collector | 221 | 8.6 |
+| output i_p | 212 | 8.2 |
+| tap buffer base | 69 | 2.7 |
+| output tap | 202 | 7.8 |
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/notary_feed.toml` over the corners tt, ss_hot, ss_cold and ff_cold, with 30 fixed-seed mismatch samples at tt. It gives the worst corner; `spec/table.md` is that run's own table, written by signoff. Open rows stand in `signoff/pending` with their reasons.
+Every figure below comes from one `signoff run signoff/notary_feed.toml` of this revision (the
+run of `make test`) over the corners tt, ss_hot, ss_cold and ff_cold, with 30 fixed-seed mismatch
+samples at tt. Those runs simulate core from its extracted layout and inbuf, wilk and tapbuf,
+which are never drawn, from their schematics; signoff's own table (`spec/table.md`) labels such
+runs "on the schematic". The startup figures come from `signoff sim` of the startup bench at each
+corner after its switch to gear integration. Open items stand in `signoff/pending` with their
+reasons.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function_typical | tran.margin_db | at least 0 dB | 2.11 dB | tt | met |
-| function | tran.margin_db | at least 0 dB | -1.45 dB | ss_hot | open |
-| output_power | tran.pout_dbm | at least -4 dBm | -5.45 dBm (tt -1.89) | ss_hot | open |
-| amplitude_imbalance | tran.imbalance_db | within 0.3 dB at 3 sigma | 0.74 dB | tt, 30 samples | open |
-| phase_mismatch | tran.phase_deg | within 2 deg at 3 sigma | 2.54 deg | tt, 30 samples | open |
-| isolation | sparam.iso_db | at most -15 dB | -21.6 dB (tt -29.6) | ss_hot | met |
-| return_loss | sparam.rl_db | at most -7 dB | -9.19 dB | ss_cold | met |
-| tap_power | tran.tap_dbm | at least -10 dBm | -10.39 dBm (tt -6.47) | ss_hot | open |
-| supply_power | tran.supply_mw | at most 105 mW | 89.1 mW | tt | met |
+| function_typical | tran.margin_db | at least 0 dB | 3.55 dB | tt | met |
+| function | tran.margin_db | at least 0 dB | 0.70 dB | ss_hot | met |
+| output_power | tran.pout_dbm | at least -4 dBm | -3.30 dBm (tt -0.45) | ss_hot | met |
+| amplitude_imbalance | tran.imbalance_db | within 0.3 dB at 3 sigma | 0.259 dB | tt, 30 samples | met |
+| phase_mismatch | tran.phase_deg | within 2 deg at 3 sigma | 1.93 deg | tt, 30 samples | met |
+| isolation | sparam.iso_db | at most -15 dB | -19.7 dB (tt -31.8) | ss_hot | met |
+| return_loss | sparam.rl_db | at most -7 dB | -7.79 dB | ss_cold | met |
+| tap_power | tran.tap_dbm | at least -10 dBm | -7.75 dBm (tt -3.91) | ss_hot | met |
+| supply_power | tran.supply_mw | at most 105 mW | 99.4 mW | tt | met |
 | model_agreement | model.pout_error_db | within 0.5 dB | not measured |  | open, no model yet |
-| bias_loop_stability | loop.pm_deg | at least 45 deg | 74.2 deg | ff_cold | met |
-| quiet | quiet.idle_dbm | at most -40 dBm | -108 dBm | ff_cold | met |
-| startup | startup.settle_ns | at most 500 ns | 223 ns | ss_cold | met |
-| overdrive_vce (project) | overdrive.vce_peak_v | at most 1.6 V | 1.36 V | ff_cold | met |
+| bias_loop_stability | loop.pm_deg | at least 45 deg | 68.1 deg | ff_cold | met |
+| quiet | quiet.idle_dbm | at most -40 dBm | -117 dBm | ff_cold | met |
+| startup | startup.settle_ns | at most 500 ns | 229 ns | ss_cold | met |
+| overdrive_vce (project) | overdrive.vce_peak_v | at most 1.6 V | 1.46 V | ff_cold | met |
 | startup_vce (project) | startup.vce_peak_v | at most 1.6 V | 1.43 V | ff_cold | met |
-| quiet_base_inductance (project) | lbase.idle_dbm | at most -40 dBm | -108 dBm | ff_cold | met |
+| quiet_base_inductance (project) | lbase.idle_dbm | at most -40 dBm | -99 dBm | tt | met |
+| iref_compliance (project) | tran.iref_v | at most 2.2 V | 2.11 V | ss_cold | met |
 | flatness (stretch) | model.flatness_db | at most 1.5 dB | not measured |  | no model yet |
-| isolation_stretch (stretch) | sparam.iso_db | at most -20 dB | -21.6 dB | ss_hot | met |
+| isolation_stretch (stretch) | sparam.iso_db | at most -20 dB | -19.7 dB | ss_hot | missed, listed |
 
-The lbase run also sweeps the wire inductance in each cascode base and decoupling return: the circuit stays quiet at 200 pH, the largest value swept, at tt, ss_hot and ss_cold, and oscillates at 200 pH at ff_cold while 100 pH holds. 100 pH is therefore the layout limit for each such path.
+The imbalance and phase rows hold with little margin. The mismatch budget (`make budget`,
+doc/budget.rst) predicts 0.23 dB and 1.72 deg at 3 sigma on the extracted core, 84 % of the phase
+variance from the CE units' base-collector capacitance and 14 % from the cascode units. The lbase run sweeps the wire inductance
+in each cascode base and decoupling return: every corner holds at 100 pH except ff_cold, which
+holds at 60 pH, so 60 pH is the layout limit of each such path. The drawn paths are 6.3 um and
+6.6 um long.
+
+`signoff run signoff/core.toml` judges the drawn core alone: DRC clean, LVS matched, 114,000 um2,
+and the project's row core_output_power (both copies driven at the splitter ports with -6.6 dBm
+each from 50 ohm) at -5.50 dBm at its worst corner (ss_hot) against its -7 dBm floor, with the
+layout fault caught.
+
+At the crossed corners of `make crossed` (doc/crossed.rst) two cases miss the output power and
+stand listed in `signoff/pending`: HBT wcs with resistors and capacitors at bcs, hot at low
+supply (-5.33 dBm), and the reference's rsil at wcs against the units' rppd at bcs at ss_hot
+(-4.22 dBm).
 
 ## Use
 
@@ -71,21 +121,33 @@ Two commands do all the set-up and work, from a clone with the kit under `$PDK_R
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists from the xschem cells, then runs the whole circuit at the typical corner (bench tran) and prints its figures |
+| `make` | builds the netlists from the xschem cells and the core's layout, then runs the whole circuit at the typical corner (bench tran, extracted core) and prints its figures |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-The project needs `signoff`, the sign-off command of this design flow, besides ngspice, xschem
-and the IHP SG13G2 kit. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command of this design flow, besides ngspice, xschem,
+Magic, netgen, KLayout and the IHP SG13G2 kit. Only a run that ends in SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The
+layout steps take the klayout Python module from `$PYTHON_EXE`, or install it with pip.
+
+These targets sit outside CI and rewrite the pages that record their runs:
+
+| Target | Run | Page |
+|---|---|---|
+| `make budget` | one instance of each matched class moved by one sigma at tt, whole circuit | `doc/budget.rst` |
+| `make attempts` | the recorded design attempts on the schematic: tran at tt with the 30 samples, tran at ss_hot, and the budget | `doc/attempts.rst` |
+| `make nodes` | AC readings of the inbuf collector and the outbuf mid node, and the stage levels at tt | `doc/nodes.rst` |
+| `make crossed` | the short benches at crossed corners (fast and hot at low supply, slow and cold at high supply, passives against transistors, rsil against rppd) | `doc/crossed.rst` |
+| `make layout` | the core's GDS and its picture | `doc/core_layout.png` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias, outbuf, isonet, inbuf, wilk, tapbuf |
-| `spice/` | core, the top level (notary_feed) and the coil model |
-| `benches/` | ngspice decks: tran, sparam, loop, quiet, startup, overdrive |
-| `notaryfeed/` | measurement code run after the benches (carrier amplitude and phase by FFT) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
-| `tests/` | tests of the measurement code and the planted faults |
+| `spice/` | core, the top level (notary_feed, feed, buffers) and the coil model |
+| `layout/` | the Magic script of the core and its KLayout steps |
+| `benches/` | ngspice decks (tran, sparam, loop, quiet, startup, overdrive, core) and the scripts of the targets above |
+| `notaryfeed/` | measurement code run after the benches, the base-inductance run and the mismatch budget |
+| `signoff/` | sign-off configurations (notary_feed, core), the locked limits and the pending list |
+| `doc/` | design review, design failures and the pages of the targets above |
+| `tests/` | tests of the measurement code, their inputs in `tests/cases/` and the planted faults |
