@@ -68,13 +68,12 @@ with the carrier on and counts vcc and the iref pin, about 99 mW at tt.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/notary_feed.toml` of this revision (the
-run of `make test`) over the corners tt, ss_hot, ss_cold and ff_cold, with 30 fixed-seed mismatch
-samples at tt. Those runs simulate core from its extracted layout and inbuf, wilk and tapbuf,
-which are never drawn, from their schematics; signoff's own table (`spec/table.md`) labels such
-runs "on the schematic". The startup figures come from `signoff sim` of the startup bench at each
-corner after its switch to gear integration. Open items stand in `signoff/pending` with their
-reasons.
+Every figure below comes from the `signoff run signoff/notary_feed.toml` of `.ci/run` on a clean
+clone of this revision, over the corners tt, ss_hot, ss_cold and ff_cold with 30 fixed-seed
+mismatch samples at tt. It simulates core from its extracted layout, and inbuf, wilk and tapbuf,
+which are never drawn, from their schematics. `spec/table.md` is a copy of that run's own table
+(build/signoff/notary_feed/spec/table.md), which labels such runs "on the schematic". Open items
+stand in `signoff/pending` with their reasons.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
