@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from notaryfeed import raw, rst, spectrum
+from notaryfeed import raw, rst, spectrum, tree
 
 RUN = "build/signoff/notary_feed.sim.tran"
 CONTROL = """.control
@@ -28,6 +28,11 @@ meas ac b58_ms find yim at=58g
 """
 
 
+def environment(folder):
+    """ngspice's start-up file of a signoff run folder, which loads the kit's device models."""
+    return dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(os.path.join(folder, "..", "..", "..", "spice")))
+
+
 def deck(folder, cells_edit, feed_edit, probe, name):
     run = open(os.path.join(folder, "run.sp")).read()
     cells = open(os.path.join(folder, "cells.spice")).read()
@@ -39,8 +44,7 @@ def deck(folder, cells_edit, feed_edit, probe, name):
         handle.write(cells_edit(cells))
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(body + CONTROL.format(probe=probe))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(os.path.join(folder, "..", "..", "..", "spice")))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment(folder), capture_output=True, text=True)
     found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M))
     missing = [key for key in ("z58_ohm", "g58_ms", "b58_ms") if key not in found]
     if result.returncode or missing:
@@ -72,17 +76,11 @@ def mid_node():
 
 def isolation_with_tank(coil, corner="ff_cold"):
     """iso_db of the whole circuit with the inbuf collector coils changed, on a copy of the cells."""
-    folder = os.path.join("build", "nodes", f"tank_{coil}")
-    if os.path.exists(folder):
-        shutil.rmtree(folder)
-    os.makedirs(folder)
-    for item in ("xschem", "spice", "signoff", "benches", "notaryfeed", "Makefile"):
-        copy = shutil.copytree if os.path.isdir(item) else shutil.copy
-        copy(item, os.path.join(folder, item))
+    folder = tree.copy(".", os.path.join("build", "nodes", f"tank_{coil}"))
     # the input buffer is not drawn, so the core's layout is the same
     os.makedirs(os.path.join(folder, "build", "layout"))
     shutil.copy(os.path.join("build", "layout", "core.gds"), os.path.join(folder, "build", "layout"))
-    subprocess.run(["sed", "-i", f"s/l=181p/l={coil}/g", os.path.join(folder, "xschem", "inbuf.sch")], check=True)
+    tree.edit(os.path.join(folder, "xschem", "inbuf.sch"), f"s/l=181p/l={coil}/g")
     subprocess.run(["make", "netlists"], cwd=folder, check=True, capture_output=True)
     result = subprocess.run(["signoff", "sim", "signoff/notary_feed.toml", "sparam", "--corner", corner, "--samples", "0"],
                             cwd=folder, capture_output=True, text=True)
@@ -115,8 +113,7 @@ def levels(folder):
     run = re.sub(r"(?m)^write tran.raw .*$", f"write levels.raw {names}", run)
     with open(os.path.join(folder, "levels.sp"), "w") as handle:
         handle.write(run)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(os.path.join(folder, "..", "..", "..", "spice")))
-    subprocess.run(["ngspice", "-b", "levels.sp"], cwd=folder, env=environment, capture_output=True, check=True)
+    subprocess.run(["ngspice", "-b", "levels.sp"], cwd=folder, env=environment(folder), capture_output=True, check=True)
     vectors = raw.read(os.path.join(folder, "levels.raw"))
     time = vectors["time"].real
     rows = []

@@ -3,29 +3,19 @@ the mismatch samples, tran at ss_hot and the mismatch budget. Writes doc/attempt
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
-from notaryfeed import rst
+from notaryfeed import rst, tree
 
 HERE = os.path.join(ROOT, "benches", "attempts")
 TARGETS = {"notary_feed": "spice/notary_feed.spice"}
-COPIED = ["xschem", "spice", "signoff", "benches", "notaryfeed", "Makefile"]
 
 
 def prepare(name, folder):
-    if os.path.exists(folder):
-        shutil.rmtree(folder)
-    os.makedirs(folder)
-    for item in COPIED:
-        source = os.path.join(ROOT, item)
-        if os.path.isdir(source):
-            shutil.copytree(source, os.path.join(folder, item))
-        else:
-            shutil.copy(source, folder)
+    tree.copy(ROOT, folder)
     # attempts are schematic runs: the drawn layout follows the final design alone
     config = os.path.join(folder, "signoff", "notary_feed.toml")
     text = open(config).read()
@@ -35,12 +25,7 @@ def prepare(name, folder):
         return
     for script in sorted(os.listdir(os.path.join(HERE, name))):
         cell = script[:-len(".sed")]
-        target = os.path.join(folder, TARGETS.get(cell, f"xschem/{cell}.sch"))
-        before = open(target).read()
-        subprocess.run(["sed", "-i", "-f", os.path.join(HERE, name, script), target], check=True)
-        # a script that no longer matches the design would rerun the design itself
-        if open(target).read() == before:
-            raise RuntimeError(f"{name}/{script} changes nothing in {target}")
+        tree.edit(os.path.join(folder, TARGETS.get(cell, f"xschem/{cell}.sch")), "-f", os.path.join(HERE, name, script))
 
 
 def run(folder, *command, missed_rows_allowed=False):

@@ -1,0 +1,34 @@
+import os
+
+import pytest
+
+from notaryfeed import tree
+
+
+def test_copy_takes_every_source(tmp_path):
+    root = tmp_path / "root"
+    for item in tree.SOURCES:
+        if item == "Makefile":
+            (root / item).parent.mkdir(parents=True, exist_ok=True)
+            (root / item).write_text("all:\n")
+        else:
+            (root / item).mkdir(parents=True)
+            (root / item / "cell.txt").write_text(item)
+    (root / "build").mkdir()
+    folder = tree.copy(str(root), str(tmp_path / "copy"))
+    assert sorted(os.listdir(folder)) == sorted(tree.SOURCES)
+    assert (tmp_path / "copy" / "xschem" / "cell.txt").read_text() == "xschem"
+
+
+def test_edit_changes_the_file(tmp_path):
+    target = tmp_path / "inbuf.sch"
+    target.write_text("coil l=181p\n")
+    tree.edit(str(target), "s/l=181p/l=95p/")
+    assert target.read_text() == "coil l=95p\n"
+
+
+def test_edit_that_changes_nothing_fails(tmp_path):
+    target = tmp_path / "inbuf.sch"
+    target.write_text("coil l=181p\n")
+    with pytest.raises(RuntimeError):
+        tree.edit(str(target), "s/l=255p/l=95p/")
