@@ -2,12 +2,11 @@
 doc/crossed.rst. Outside CI; the locked corners stay as they are."""
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from notaryfeed import rst
+from notaryfeed import rst, tree
 
 CONFIG = "benches/crossed.toml"
 CORNERS = ["ss_cold_high", "ff_hot_low", "slow_hbt_fast_passives", "fast_hbt_slow_passives", "skew_hot", "skew_cold"]
@@ -25,11 +24,10 @@ def figures(bench, corner):
     """The bench's figures at one corner; a run with no figures line reads 'failed'."""
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
                             capture_output=True, text=True)
-    line = re.search(rf"^{bench} {corner}: (\w+=.*)$", result.stdout, re.M)
-    if not line:
+    found = tree.figures(result.stdout, bench, corner)
+    if found is None:
         return {name: "failed" for name in SHOWN[bench]}
-    pairs = dict(pair.split("=", 1) for pair in line.group(1).split(", "))
-    return {name: pairs.get(name, "none").split("..")[0] for name in SHOWN[bench]}
+    return {name: found.get(name, "none") for name in SHOWN[bench]}
 
 
 def main(output):

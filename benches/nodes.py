@@ -84,10 +84,10 @@ def isolation_with_tank(coil, corner="ff_cold"):
     subprocess.run(["make", "netlists"], cwd=folder, check=True, capture_output=True)
     result = subprocess.run(["signoff", "sim", "signoff/notary_feed.toml", "sparam", "--corner", corner, "--samples", "0"],
                             cwd=folder, capture_output=True, text=True)
-    found = re.search(r"iso_db=([-+0-9.e]+)", result.stdout)
-    if not found:
+    found = tree.figures(result.stdout, "sparam", corner)
+    if found is None or "iso_db" not in found:
         raise RuntimeError(f"no iso_db with a {coil} tank\n{result.stdout}{result.stderr}")
-    return float(found.group(1))
+    return float(found["iso_db"])
 
 
 LEVELS = [

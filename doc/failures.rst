@@ -92,6 +92,15 @@ Operating points lost at ss_hot
    the configuration) mends the loop deck and ss_hot. The crossed corner skew_hot still
    stopped the startup deck, and gear integration in that deck mends it there too.
 
+Copies under -4 dBm at two crossed corners, open
+   ``make crossed`` (doc/crossed.rst, extracted core) gives -5.33 dBm with the HBTs at wcs and
+   the resistors and capacitors at bcs, hot at 1.71 V, because the rppd base terminations and
+   collector shunts fall 10 % and the tuned networks move up with the capacitors. It gives
+   -4.22 dBm at ss_hot with the reference's rsil at wcs against the units' rppd at bcs, because
+   every mirrored current rises about 27 % and the cascodes run past ikf. Neither is mended; both
+   stand in signoff/pending. The same run first stopped the startup deck at that skew, which
+   gear integration mended.
+
 Base termination and first ballast under the rppd length rule
    A 0.41 um ballast and a 0.485 um termination are shorter than the kit's 0.5 um minimum
    (Rppd.e), so the drawn core could not pass DRC and LVS together. Every rppd in the core is

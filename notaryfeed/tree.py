@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 
@@ -27,3 +28,13 @@ def edit(target, *sed_arguments):
     with open(target) as handle:
         if handle.read() == before:
             raise RuntimeError(f"sed {' '.join(sed_arguments)} changes nothing in {target}")
+
+
+def figures(text, bench, corner):
+    """The figures of the line 'BENCH CORNER: name=value, ...' that signoff sim prints for one run, or
+    None when the run printed none. A range (least..greatest) reads as its least value."""
+    line = re.search(rf"^{bench} {corner}: (\w+=.*)$", text, re.M)
+    if not line:
+        return None
+    pairs = (pair.split("=", 1) for pair in line.group(1).split(", "))
+    return {name: value.split("..")[0] for name, value in pairs}

@@ -32,3 +32,19 @@ def test_edit_that_changes_nothing_fails(tmp_path):
     target.write_text("coil l=181p\n")
     with pytest.raises(RuntimeError):
         tree.edit(str(target), "s/l=255p/l=95p/")
+
+
+SIM_OUTPUT = """tran tt: pout_dbm=-0.44955, imbalance_db=-0.00057, supply_mw=99.352
+tran tt mismatch: pout_dbm=-0.83683..0.19656(sigma 0.208), imbalance_db=-0.12..0.19(sigma 0.0786)
+sparam ff_cold: ngspice: Error: Transient op failed
+"""
+
+
+def test_figures_of_one_run():
+    found = tree.figures(SIM_OUTPUT, "tran", "tt")
+    assert found == {"pout_dbm": "-0.44955", "imbalance_db": "-0.00057", "supply_mw": "99.352"}
+
+
+def test_figures_of_a_failed_or_missing_run_are_none():
+    assert tree.figures(SIM_OUTPUT, "sparam", "ff_cold") is None
+    assert tree.figures(SIM_OUTPUT, "tran", "ss_hot") is None

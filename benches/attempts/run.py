@@ -36,10 +36,10 @@ def run(folder, *command, missed_rows_allowed=False):
 
 
 def nominal(text, corner):
-    line = re.search(rf"^tran {corner}: (\w+=.*)$", text, re.M)
-    if not line:
+    found = tree.figures(text, "tran", corner)
+    if found is None:
         raise RuntimeError(f"no tran figures at {corner}")
-    return dict(pair.split("=") for pair in line.group(1).split(", "))
+    return found
 
 
 def three_sigma(text, row):

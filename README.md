@@ -146,7 +146,7 @@ These targets sit outside CI and rewrite the pages that record their runs:
 | `spice/` | core, the top level (notary_feed, feed, buffers) and the coil model |
 | `layout/` | the Magic script of the core and its KLayout steps |
 | `benches/` | ngspice decks (tran, sparam, loop, quiet, startup, overdrive, core) and the scripts of the targets above |
-| `notaryfeed/` | measurement code run after the benches, the base-inductance run, the mismatch budget and the copy of the sources for variant runs |
+| `notaryfeed/` | measurement code run after the benches, the base-inductance run, the mismatch budget, and the copy and figures of variant runs |
 | `signoff/` | sign-off configurations (notary_feed, core), the locked limits and the pending list |
 | `doc/` | design review, design failures and the pages of the targets above |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/` and the planted faults |
