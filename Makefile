@@ -9,10 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 PYTHON_EXE ?= python3
 
-all: netlists build/layout/core.gds build/python.stamp
+all: netlists build/layout/core.gds build/model/notary_feed.osdi build/python.stamp
 	signoff sim signoff/notary_feed.toml tran --corner tt
 
-test: netlists build/layout/core.gds build/python.stamp
+test: netlists build/layout/core.gds build/model/notary_feed.osdi build/python.stamp
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -34,6 +34,36 @@ nodes: netlists build/layout/core.gds build/python.stamp
 # the short benches once at crossed corners, outside CI
 crossed: netlists build/layout/core.gds build/python.stamp
 	python3 benches/crossed.py doc/crossed.rst
+
+# the tran bench run to 10 ns at tt, to read the drift as the units heat under drive, outside CI
+drift: netlists build/layout/core.gds build/python.stamp
+	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
+	python3 benches/drift.py doc/drift.rst
+
+# datasheet curves of output power and return loss at the four corners, outside CI: variant decks
+# in the tran and sparam run folders, three ngspice runs at a time
+# signoff sim clears a bench's whole run folder, so each bench takes its four corners in one call
+curves: netlists build/layout/core.gds build/python.stamp
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	signoff sim signoff/notary_feed.toml tran --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1
+	signoff sim signoff/notary_feed.toml sparam --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1
+	python3 benches/curves.py doc/curves.rst
+
+# the Verilog-A model for a user's deck; the model bench compiles its own copy in its run folder
+model: build/model/notary_feed.osdi
+
+build/model/notary_feed.osdi: model/notary_feed.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# the datasheet's table of figures, from the values of the last make test
+figures:
+	python3 -m notaryfeed.datasheet build/signoff/notary_feed/spec/values.csv doc/figures.rst
+
+# model cards of the four corners from the model bench, outside CI
+cards: netlists build/layout/core.gds build/python.stamp
+	signoff sim signoff/notary_feed.toml model --corner tt,ss_hot,ss_cold,ff_cold
+	python3 -m notaryfeed.cards build/signoff/notary_feed.sim.model/spec/model model/cards.spice doc/model_fit.rst
 
 netlists: $(XSCHEM_CELLS:%=build/xschem/%.spice) build/cells/core.spice
 
@@ -72,4 +102,4 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py build/python.stamp
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
-.PHONY: all test budget attempts nodes crossed netlists layout
+.PHONY: all test budget attempts nodes crossed drift curves cards model figures netlists layout

@@ -75,8 +75,11 @@ stand in ``signoff/pending`` with their reason.
      - serious
      - The layout fault goes into the core's own configuration of kind analog; the model fault
        is a top-level wiring slip that no block run sees.
-     - fault ``core_bias_wrong_line`` in signoff/core.toml (fails lvs); the model fault is
-       *open* with the model
+     - fault ``core_bias_wrong_line`` in signoff/core.toml (fails lvs); fault
+       ``split_input_on_o_p`` in signoff/notary_feed.toml (fails spec:model_agreement). The
+       planned slip, the input buffer's cascode bases on vb_in (``inbuf_cascode_on_base``),
+       stops ngspice's whole-circuit transient at its first step, so it is *open* as a fault that
+       is not caught
    * - 9
      - The tap buffer is single-ended, so an emitter-to-emitter ballast bypass does not exist.
      - minor
@@ -98,7 +101,8 @@ stand in ``signoff/pending`` with their reason.
        extra dissipation has settled.
      - minor
      - A make target runs 10 ns once at tt and records the drift.
-     - *open*: the 10 ns run is not built yet
+     - ``make drift`` (doc/drift.rst): -0.048 dB on both copies and -0.061 dB on the tap from 1
+       to 10 ns at tt, extracted core
    * - 13
      - A sigma from 30 samples carries about 13 % standard error.
      - minor

@@ -129,3 +129,32 @@ Tap buffer cascode at 1.79 V
 Tap dummy coupler unbalanced
    The first dummy (330 ohm, 13 fF) loaded cn with 0.55 + j2.47 mS against 0.24 + j3.16 mS at
    cp. 275 ohm with 33 fF, sized from the simulated input impedance, balances it at tt.
+
+Model splitter and input buffer 0.6 dB apart on their own (model run)
+   The first split run left out the 4 fF wire loads that the top level puts on o, a and b, so the
+   splitter's voltage gain read 1.28 against 1.37 in the whole circuit, and the input buffer's
+   output moved onto the splitters read 0.6 dB high. The two errors cancelled in the copies and
+   showed only in the tap (0.65 dB). The wire loads are now the subcircuit wires, which the top
+   level and the split run both instantiate.
+
+Model 0.48 dB high at ff_cold (model run)
+   At ff_cold the input buffer compresses softly over the whole input range, so a tanh fitted
+   evenly from -15 to +1 dBm missed the -3 dBm point by 0.24 dB, and the core's fit stopped
+   below the operating level at the splitter ports. The input buffer's and tap's curves now pass
+   through the -3 dBm point, the levels from -5 to -1 dBm weigh twenty times the others, and the
+   core run reaches 0 dBm.
+
+Model power falling three times too fast with frequency (model run)
+   With the fitted resonance after the input buffer's compression, the model lost 0.94 dB across
+   56.5 to 60 GHz at tt against 0.31 dB on transistors, because the compression of the real input
+   buffer flattens the frequency response that the small-signal runs show. The resonance now sits
+   ahead of the compression, on both phases so that the copies can still be turned after it.
+
+Model fault on the input buffer's cascode bases stops ngspice
+   With the input buffer's cascode bases on vb_in, its CE units sit at 0.13 V collector to
+   emitter with 0.92 V on their base-emitter junctions. The operating point converges, but the
+   whole-circuit transient stops at its first time step at every corner ("timestep too small",
+   at a CE unit). Gear or trapezoidal integration, smaller steps, a larger gmin or gshunt, node
+   shunts, more iterations and initial conditions from the operating point all stop the same way
+   at tt (design run). The fault is kept and listed as not caught. A second top-level slip, the negative splitter fed from
+   o_p, is caught by the model's agreement row.

@@ -9,15 +9,18 @@ xsplit_p o_p a_p b_p vss wilk
 xsplit_n o_n a_n b_n vss wilk
 xtap o_p o_n tap vb_tap vcas vcc vss tapbuf
 xbuffers a_p a_n b_p b_n i_p i_n q_p q_n iref gate vb_in vb_tap vcas vcc vss buffers
+xwires o_p o_n a_p a_n b_p b_n vss wires
+.ends feed
 
 * wire loads between undrawn cells
+.subckt wires o_p o_n a_p a_n b_p b_n vss
 cwire_o_p o_p vss 4f
 cwire_o_n o_n vss 4f
 cwire_a_p a_p vss 4f
 cwire_a_n a_n vss 4f
 cwire_b_p b_p vss 4f
 cwire_b_n b_n vss 4f
-.ends feed
+.ends wires
 
 * the drawn core with the output buffers' coils, which sit outside it
 .subckt buffers a_p a_n b_p b_n i_p i_n q_p q_n iref gate vb_in vb_tap vcas vcc vss

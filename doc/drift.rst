@@ -1,0 +1,26 @@
+Power drift under drive
+=======================
+
+A unit's thermal time constant is about 5 ns, so the 1 ns transient of the sign-off benches reads
+power before the self-heating under drive has settled. This run reads the copies, the tap and
+the supply current until 10 ns to show how far they move.
+
+``make drift`` (benches/drift.py) writes this page. It takes the deck that
+``signoff sim signoff/notary_feed.toml tran --corner tt --samples 0`` leaves, the tran bench at
+tt (58 GHz, -3 dBm in, 1.8 V, 27 C), and lengthens its transient to 10 ns at the same
+0.25 ps step. The figures come from the extracted core with inbuf, wilk and tapbuf on the
+schematic. Each is read over the ten carrier cycles that end at the time given. Copy power is
+differential into the two 50 ohm loads, tap power is into 50 ohm, and the vcc current is the
+mean over those cycles.
+
+========  ===========  ===========  ========  ===============
+Time, ns  I copy, dBm  Q copy, dBm  Tap, dBm  vcc current, mA
+========  ===========  ===========  ========  ===============
+1         -0.450       -0.449       -3.911    54.649
+2         -0.468       -0.468       -3.937    54.604
+5         -0.494       -0.494       -3.967    54.528
+10        -0.497       -0.497       -3.971    54.523
+========  ===========  ===========  ========  ===============
+
+From 1 to 10 ns the I copy changes by -0.048 dB, the Q copy by -0.048 dB
+and the tap by -0.061 dB, and the vcc current changes by -0.23 %.

@@ -9,20 +9,10 @@ sets every stage's current from a 0.5 mA reference, and its reference ballast is
 mirrored current rises with temperature and the gain holds hot. The supply is 1.71 to 1.89 V
 from -20 to 85 C.
 
-```
-                         coupler             tapbuf
-                     +----||---------------->[>]------------------> tap
-                     |
-  in_p ---->+-------+| o_p    +--------+ a_p  +------------+
-            | inbuf |+------->| wilk p |----->|            |------> i_p, i_n
-  in_n ---->+-------+| o_n    +--------+ b_p  | outbuf i   |
-                     |          isonet p      | outbuf q   |
-                     |        +--------+ a_n  |            |------> q_p, q_n
-                     +------->| wilk n |----->|            |
-                     | dummy  +--------+ b_n  +------------+
-                     +--||--load  isonet n
-  iref -->[ bias ]--> vb lines to every stage, vcas to every cascode base
-```
+The datasheet, `doc/datasheet.rst`, gives the block diagram, the ports, the operating
+conditions, every figure at each corner and the main curves. `model/notary_feed.va` is a
+Verilog-A model of the whole macro for a user's ngspice deck (`doc/model.rst`). The design has no
+logic, so the logic checks of the sign-off have nothing to judge.
 
 Each output buffer has sixteen Nx=1 CE units a side at 0.47 mA under their own ballasts and five
 cascode units a side, so that the kit's area draw of each instance averages out of the copies'
@@ -33,18 +23,6 @@ extracted netlist replaces the schematic in every bench. Coils are lumped models
 at 60 GHz and sit outside the core.
 
 ![core layout](doc/core_layout.png)
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| in_p, in_n | input | VCO carrier, 50 ohm per side, AC-coupled inside |
-| i_p, i_n | output | I-path LO copy, DC-blocked, for 50 ohm per side with 20 fF |
-| q_p, q_n | output | Q-path LO copy, same load |
-| tap | output | PLL divider tap, DC-blocked, for 50 ohm with 20 fF |
-| iref | input | 0.5 mA reference current, source compliance to 2.2 V or more |
-| vcc | supply | 1.71 to 1.89 V |
-| vss | ground | |
 
 ## Level plan
 
@@ -86,7 +64,7 @@ stand in `signoff/pending` with their reasons.
 | return_loss | sparam.rl_db | at most -7 dB | -7.79 dB | ss_cold | met |
 | tap_power | tran.tap_dbm | at least -10 dBm | -7.75 dBm (tt -3.91) | ss_hot | met |
 | supply_power | tran.supply_mw | at most 105 mW | 99.4 mW | tt | met |
-| model_agreement | model.pout_error_db | within 0.5 dB | not measured |  | open, no model yet |
+| model_agreement | model.pout_error_db | within 0.5 dB | 0.157 dB (tt 0.063) | ff_cold | met |
 | bias_loop_stability | loop.pm_deg | at least 45 deg | 68.1 deg | ff_cold | met |
 | quiet | quiet.idle_dbm | at most -40 dBm | -117 dBm | ff_cold | met |
 | startup | startup.settle_ns | at most 500 ns | 229 ns | ss_cold | met |
@@ -94,13 +72,13 @@ stand in `signoff/pending` with their reasons.
 | startup_vce (project) | startup.vce_peak_v | at most 1.6 V | 1.43 V | ff_cold | met |
 | quiet_base_inductance (project) | lbase.idle_dbm | at most -40 dBm | -99 dBm | tt | met |
 | iref_compliance (project) | tran.iref_v | at most 2.2 V | 2.11 V | ss_cold | met |
-| flatness (stretch) | model.flatness_db | at most 1.5 dB | not measured |  | no model yet |
+| flatness (stretch) | model.flatness_db | at most 1.5 dB | 2.37 dB (tt 2.08) | ss_hot | missed, listed |
 | isolation_stretch (stretch) | sparam.iso_db | at most -20 dB | -19.7 dB | ss_hot | missed, listed |
 
 The imbalance and phase rows hold with little margin. The mismatch budget (`make budget`,
 doc/budget.rst) predicts 0.23 dB and 1.72 deg at 3 sigma on the extracted core, 84 % of the phase
-variance from the CE units' base-collector capacitance and 14 % from the cascode units. The lbase run sweeps the wire inductance
-in each cascode base and decoupling return: every corner holds at 100 pH except ff_cold, which
+variance from the CE units' base-collector capacitance and 14 % from the cascode units. The lbase
+run sweeps the wire inductance in each cascode base and decoupling return: every corner holds at 100 pH except ff_cold, which
 holds at 60 pH, so 60 pH is the layout limit of each such path. The drawn paths are 6.3 um and
 6.6 um long.
 
@@ -108,6 +86,14 @@ holds at 60 pH, so 60 pH is the layout limit of each such path. The drawn paths 
 and the project's row core_output_power (both copies driven at the splitter ports with -6.6 dBm
 each from 50 ohm) at -5.50 dBm at its worst corner (ss_hot) against its -7 dBm floor, with the
 layout fault caught.
+
+The model bench fits the Verilog-A model to block runs of inbuf and tapbuf, of both splitters
+into the core, and of the core at each corner, then runs the model and the whole circuit at
+58 GHz and -3 dBm. The model reads 0.06 to 0.16 dB above the transistors. Its flatness misses
+the stretch limit because the input buffer compresses softly: a copy rises 1.6 to 1.8 dB while the
+input rises from -5 to -1 dBm. The planted slip of the negative splitter fed from o_p is caught
+by model_agreement. The planned slip of the input buffer's cascode bases on vb_in stops ngspice's
+whole-circuit transient at its first step, so it is listed in `signoff/pending` as not caught.
 
 At the crossed corners of `make crossed` (doc/crossed.rst) two cases miss the output power and
 stand listed in `signoff/pending`: HBT wcs with resistors and capacitors at bcs, hot at low
@@ -123,8 +109,8 @@ Two commands do all the set-up and work, from a clone with the kit under `$PDK_R
 | `make` | builds the netlists from the xschem cells and the core's layout, then runs the whole circuit at the typical corner (bench tran, extracted core) and prints its figures |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-The project needs `signoff`, the sign-off command of this design flow, besides ngspice, xschem,
-Magic, netgen, KLayout and the IHP SG13G2 kit. Only a run that ends in SIGNOFF PASS is signed
+The project needs `signoff`, the sign-off command of this design flow, besides ngspice, OpenVAF,
+xschem, Magic, netgen, KLayout and the IHP SG13G2 kit. Only a run that ends in SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The
 layout steps take the klayout Python module from `$PYTHON_EXE`, or install it with pip.
 
@@ -137,16 +123,22 @@ These targets sit outside CI and rewrite the pages that record their runs:
 | `make nodes` | AC readings of the inbuf collector and the outbuf mid node, and the stage levels at tt | `doc/nodes.rst` |
 | `make crossed` | the short benches at crossed corners (fast and hot at low supply, slow and cold at high supply, passives against transistors, rsil against rppd) | `doc/crossed.rst` |
 | `make layout` | the core's GDS and its picture | `doc/core_layout.png` |
+| `make drift` | the tran bench run to 10 ns at tt, power and supply current at 1, 2, 5 and 10 ns | `doc/drift.rst` |
+| `make curves` | output power against frequency at each corner and against input power, return loss against frequency | `doc/curves.rst` and its three PNGs |
+| `make cards` | the model bench at the four corners, its fits collected as model cards | `model/cards.spice`, `doc/model_fit.rst` |
+| `make model` | compiles the Verilog-A model with OpenVAF | `build/model/notary_feed.osdi` |
+| `make figures` | the datasheet's table of figures from the values of the last `make test` | `doc/figures.rst` |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias, outbuf, isonet, inbuf, wilk, tapbuf |
-| `spice/` | core, the top level (notary_feed, feed, buffers) and the coil model |
+| `spice/` | core, the top level (notary_feed, feed, buffers, wires) and the coil model |
+| `model/` | the Verilog-A model of the macro and its fitted cards |
 | `layout/` | the Magic script of the core and its KLayout steps |
 | `benches/` | ngspice decks (tran, sparam, loop, quiet, startup, overdrive, core) and the scripts of the targets above |
-| `notaryfeed/` | measurement code run after the benches, the base-inductance run, the mismatch budget, and the copy and figures of variant runs |
+| `notaryfeed/` | measurement code run after the benches, the base-inductance run, the model bench and its fitting, the mismatch budget, the model cards, the datasheet table, and the copy and figures of variant runs |
 | `signoff/` | sign-off configurations (notary_feed, core), the locked limits and the pending list |
-| `doc/` | design review, design failures and the pages of the targets above |
+| `doc/` | datasheet, model, design review, design failures and the pages of the targets above |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/` and the planted faults |
