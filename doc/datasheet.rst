@@ -65,13 +65,14 @@ Figures
 
 .. include:: figures.rst
 
-Every figure of this table comes from one ``signoff run signoff/notary_feed.toml`` (the run that
-``make test`` makes), with the carrier at 58 GHz and -3 dBm unless the row says otherwise. Min,
-Typ and Max are the least figure, the tt figure and the greatest figure over the four corners. The
-amplitude and phase rows are the 3 sigma spread of 30 fixed-seed mismatch samples at tt and are
-untrimmed. "extracted core" means the core from its extracted layout with inbuf, wilk and tapbuf
-from their schematics. The flatness row is the Verilog-A model's, and model_agreement is the model
-minus the transistors. ``make figures`` writes the table from that run's values.
+Every figure of this table comes from one ``signoff run signoff/notary_feed.toml``, the one that
+``.ci/run`` made on a clean clone of this revision, with the carrier at 58 GHz and -3 dBm unless
+the row says otherwise. Min, Typ and Max are the least figure, the tt figure and the greatest
+figure over the four corners. The amplitude and phase rows give the mean of 30 fixed-seed
+mismatch samples at tt as Typ, and that mean less and plus 3 sigma as Min and Max, untrimmed.
+"extracted core" means the core from its extracted layout with inbuf, wilk and tapbuf from their
+schematics. The flatness row is the Verilog-A model's, and model_agreement is the model minus the
+transistors. ``make figures`` writes the table from that run's values.
 
 Every binding row is met at every corner. The amplitude and phase rows hold with 0.04 dB and
 0.07 deg of margin. The isolation row is met, but its stretch limit of -20 dB is missed by

@@ -9,7 +9,8 @@ MODEL_ROWS = {"flatness": "model", "model_agreement": "model minus extracted"}
 
 
 def read_values(path):
-    """Figures of a signoff run's values.csv by row, each a dict of where to value, and the units."""
+    """Figures of a signoff run's values.csv by row, each a dict of where to its values, and the
+    units. A mismatch row gives two values, the mean less and plus its spread."""
     figures, units = {}, {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -20,7 +21,7 @@ def read_values(path):
                 value = float(record["value"])
             except (TypeError, ValueError) as error:
                 raise ValueError(f"{path}: row {record['row']} at {record['where']}: {error}") from error
-            figures.setdefault(record["row"], {})[record["where"]] = value
+            figures.setdefault(record["row"], {}).setdefault(record["where"], []).append(value)
             units[record["row"]] = record["unit"]
     if not figures:
         raise ValueError(f"{path}: no figures")
@@ -35,16 +36,18 @@ def table(figures, units):
     header = ["Row", "Unit", *CORNERS, "Min", "Typ", "Max", "Source"]
     rows = []
     for name, found in figures.items():
-        at_corners = [found.get(corner) for corner in CORNERS]
-        others = {where: value for where, value in found.items() if where not in CORNERS}
-        values = [value for value in at_corners if value is not None] + list(others.values())
         source = MODEL_ROWS.get(name, "extracted core")
+        others = [where for where in found if where not in CORNERS]
         if others:
-            # mismatch rows: one figure over the samples at tt
-            where = ", ".join(others)
-            rows.append([name, units[name], *["" for _ in CORNERS], "", number(values[0]), "", f"{source}, {where}"])
+            # mismatch rows: the spread of the samples about their mean at tt
+            values = [value for where in others for value in found[where]]
+            low, high = min(values), max(values)
+            rows.append([name, units[name], *["" for _ in CORNERS], number(low), number((low + high) / 2),
+                         number(high), f"{source}, {', '.join(others)}"])
             continue
-        typical = found.get("tt")
+        at_corners = [found[corner][0] if corner in found else None for corner in CORNERS]
+        values = [value for value in at_corners if value is not None]
+        typical = found.get("tt", [None])[0]
         rows.append([name, units[name], *map(number, at_corners), number(min(values)), number(typical),
                      number(max(values)), source])
     return rst.table(header, rows)

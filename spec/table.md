@@ -9,11 +9,11 @@
 | Output return loss from 56.5 to 60 GHz | at most -7 | -7.7872 | dB | ss_cold | -8.9853 | -7.7872 | met on the schematic |
 | PLL tap power at 58 GHz into 50 ohm | at least -10 | -7.7456 | dBm | ss_hot | -7.7456 | -2.3363 | met on the schematic |
 | Supply power with the carrier at -3 dBm | at most 105 | 99.352 | mW | tt | 99.352 | 99.352 | met on the schematic |
-| Model minus extracted transistors, output power at 58 GHz | at least -0.5, at most 0.5 |  | dB |  |  |  | not measured |
+| Model minus extracted transistors, output power at 58 GHz | at least -0.5, at most 0.5 | 0.15737 | dB | ff_cold | 0.063042 | 0.15737 | met on the schematic |
 | Phase margin of the beta-helper loop in the bias mirror | at least 45 | 68.121 | deg | ff_cold | 68.121 | 84.155 | met on the schematic |
 | Strongest output line with the carrier off, after a supply step | at most -40 | -117.35 | dBm | ff_cold | -119.42 | -117.35 | met on the schematic |
 | Supply current settled after the supply ramps up | at most 500 | 228.51 | ns | ss_cold | 219.95 | 228.51 | met on the schematic |
-| Output flatness from 56.5 to 60 GHz while the input rises from -5 to -1 dBm | at most 1.5 |  | dB |  |  |  | not measured (stretch) |
+| Output flatness from 56.5 to 60 GHz while the input rises from -5 to -1 dBm | at most 1.5 | 2.3742 | dB | ss_hot | 1.5954 | 2.3742 | missed on the schematic (stretch) |
 | Isolation between splitter outputs at 58 GHz | at most -20 | -19.689 | dB | ss_hot | -31.827 | -19.689 | missed on the schematic (stretch) |
 | Highest collector-emitter voltage of any npn13G2 at -1 dBm input (model vce_max) | at most 1.6 | 1.4594 | V | ff_cold | 1.2238 | 1.4594 | met on the schematic |
 | Highest collector-emitter voltage of any npn13G2 in both start-up orders | at most 1.6 | 1.4307 | V | ff_cold | 1.3607 | 1.4307 | met on the schematic |
