@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from notaryfeed import figures, post, raw, rst, spectrum
+from notaryfeed import figures, post, raw, rst, spectrum, tree
 
 RUN = "build/signoff/notary_feed.sim.{bench}/spec/{bench}/{corner}"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -29,10 +29,6 @@ JOBS = 3
 COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 
 
-def environment(folder):
-    return dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(os.path.join(folder, "..", "..", "..", "spice")))
-
-
 def substitute(pattern, replacement, text, count):
     """re.sub that insists on exactly count matches, so a changed deck cannot pass unedited."""
     result, found = re.subn(pattern, replacement, text, flags=re.M)
@@ -47,7 +43,7 @@ def ngspice(folder, name, deck, outputs):
             os.remove(os.path.join(folder, output))
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment(folder),
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=tree.environment(folder),
                             capture_output=True, text=True)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

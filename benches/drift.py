@@ -6,16 +6,11 @@ import shutil
 import subprocess
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from notaryfeed import figures, raw, rst, spectrum, tree
+from notaryfeed import post, raw, rst, tree
 
 FOLDER = "build/signoff/notary_feed.sim.tran/spec/tran/tt"
-CARRIER_HZ = 58e9
-LOAD_OHMS = 50.0
 TIMES_NS = (1, 2, 5, 10)
-COPIES = {"I": ("v(i_p)", "v(i_n)"), "Q": ("v(q_p)", "v(q_n)")}
 
 
 class DriftError(Exception):
@@ -40,9 +35,8 @@ def simulate(folder):
     output = os.path.join(folder, "drift.raw")
     if os.path.exists(output):
         os.remove(output)
-    spice = os.path.abspath(os.path.join(folder, "..", "..", "..", "spice"))
     result = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=spice))
+                            env=tree.environment(folder))
     with open(os.path.join(folder, "drift.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode or not os.path.isfile(output):
@@ -51,38 +45,22 @@ def simulate(folder):
     return raw.read(output), step.group(1)
 
 
-def vector(vectors, name):
-    if name not in vectors:
-        raise DriftError(f"vector {name} missing from drift.raw")
-    return np.real(vectors[name])
-
-
 def reading(vectors, end):
     """Copy and tap power in dBm and vcc current in mA over the ten cycles that end at end."""
-    time = vector(vectors, "time")
-    keep = time <= end * (1 + 1e-9)
-    time = time[keep]
-
-    def wave(name):
-        return vector(vectors, name)[keep]
-
-    result = {}
-    for copy, (plus, minus) in COPIES.items():
-        amplitude = spectrum.fundamental(time, wave(plus) - wave(minus), CARRIER_HZ)
-        result[copy] = figures.dbm(amplitude, 2 * LOAD_OHMS)
-    result["tap"] = figures.dbm(spectrum.fundamental(time, wave("v(tap)"), CARRIER_HZ), LOAD_OHMS)
+    keep = post.vector(vectors, "time") <= end * (1 + 1e-9)
+    cut = {name: values[keep] for name, values in vectors.items()}
+    result = post.copies(cut)
     # the source's branch current flows into its positive pin, so the supply current is its negative
-    _, current = spectrum.last_cycles(time, wave("i(vvcc)"), CARRIER_HZ)
-    result["vcc"] = -1e3 * float(np.mean(current))
+    result["vcc"] = -1e3 * post.mean_last_cycles(cut, "i(vvcc)")
     return result
 
 
 def page(readings, step):
-    rows = [(f"{time}", f"{found['I']:.3f}", f"{found['Q']:.3f}", f"{found['tap']:.3f}", f"{found['vcc']:.3f}")
+    rows = [(f"{time}", f"{found['i']:.3f}", f"{found['q']:.3f}", f"{found['tap']:.3f}", f"{found['vcc']:.3f}")
             for time, found in readings.items()]
     table = rst.table(("Time, ns", "I copy, dBm", "Q copy, dBm", "Tap, dBm", "vcc current, mA"), rows)
     first, last = readings[TIMES_NS[0]], readings[TIMES_NS[-1]]
-    change = {name: last[name] - first[name] for name in ("I", "Q", "tap")}
+    change = {name: last[name] - first[name] for name in ("i", "q", "tap")}
     current = 100.0 * (last["vcc"] / first["vcc"] - 1.0)
     step_ps = step.rstrip("p")
     return (
@@ -99,8 +77,8 @@ def page(readings, step):
         "differential into the two 50 ohm loads, tap power is into 50 ohm, and the vcc current is the\n"
         "mean over those cycles.\n\n"
         + table + "\n"
-        f"From {TIMES_NS[0]} to {TIMES_NS[-1]} ns the I copy changes by {change['I']:+.3f} dB, the Q copy by "
-        f"{change['Q']:+.3f} dB\nand the tap by {change['tap']:+.3f} dB, and the vcc current changes by "
+        f"From {TIMES_NS[0]} to {TIMES_NS[-1]} ns the I copy changes by {change['i']:+.3f} dB, the Q copy by "
+        f"{change['q']:+.3f} dB\nand the tap by {change['tap']:+.3f} dB, and the vcc current changes by "
         f"{current:+.2f} %.\n"
     )
 
@@ -108,11 +86,11 @@ def page(readings, step):
 def main(output):
     try:
         vectors, step = simulate(FOLDER)
-        end = float(vector(vectors, "time")[-1])
+        end = float(post.vector(vectors, "time")[-1])
         if end < TIMES_NS[-1] * 1e-9 * (1 - 1e-6):
             raise DriftError(f"ngspice stopped at {end * 1e9:.3f} ns, see {FOLDER}/drift.log")
         readings = {time: reading(vectors, time * 1e-9) for time in TIMES_NS}
-    except (DriftError, OSError, RuntimeError, ValueError) as error:
+    except (DriftError, OSError, RuntimeError, KeyError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
     text = page(readings, step)

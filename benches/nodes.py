@@ -28,11 +28,6 @@ meas ac b58_ms find yim at=58g
 """
 
 
-def environment(folder):
-    """ngspice's start-up file of a signoff run folder, which loads the kit's device models."""
-    return dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(os.path.join(folder, "..", "..", "..", "spice")))
-
-
 def deck(folder, cells_edit, feed_edit, probe, name):
     run = open(os.path.join(folder, "run.sp")).read()
     cells = open(os.path.join(folder, "cells.spice")).read()
@@ -44,7 +39,7 @@ def deck(folder, cells_edit, feed_edit, probe, name):
         handle.write(cells_edit(cells))
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(body + CONTROL.format(probe=probe))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment(folder), capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=tree.environment(folder), capture_output=True, text=True)
     found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M))
     missing = [key for key in ("z58_ohm", "g58_ms", "b58_ms") if key not in found]
     if result.returncode or missing:
@@ -113,7 +108,7 @@ def levels(folder):
     run = re.sub(r"(?m)^write tran.raw .*$", f"write levels.raw {names}", run)
     with open(os.path.join(folder, "levels.sp"), "w") as handle:
         handle.write(run)
-    subprocess.run(["ngspice", "-b", "levels.sp"], cwd=folder, env=environment(folder), capture_output=True, check=True)
+    subprocess.run(["ngspice", "-b", "levels.sp"], cwd=folder, env=tree.environment(folder), capture_output=True, check=True)
     vectors = raw.read(os.path.join(folder, "levels.raw"))
     time = vectors["time"].real
     rows = []

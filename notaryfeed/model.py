@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import figures, fit, post, raw, spectrum
+from . import fit, post, raw, spectrum
 
 CARRIER_HZ = 58e9
 FRONT_DBM = (-9, -5, -3, -1)
@@ -159,26 +159,6 @@ def read(folder, name):
     return raw.read(os.path.join(folder, f"{name}.raw"))
 
 
-def carrier(vectors, plus, minus=None, frequency=CARRIER_HZ):
-    time = post.vector(vectors, "time")
-    wave = post.vector(vectors, plus)
-    if minus:
-        wave = wave - post.vector(vectors, minus)
-    return spectrum.fundamental(time, wave, frequency)
-
-
-def mean_last_cycles(vectors, name, frequency=CARRIER_HZ):
-    time = post.vector(vectors, "time")
-    return float(np.mean(spectrum.last_cycles(time, post.vector(vectors, name), frequency)[1]))
-
-
-def ac_vector(vectors, name):
-    for key in (name, name[2:-1]):
-        if key in vectors:
-            return np.asarray(vectors[key])
-    raise KeyError(f"vector {name} missing")
-
-
 def at_carrier(frequency, values):
     return complex(np.interp(CARRIER_HZ, frequency, values.real) + 1j * np.interp(CARRIER_HZ, frequency, values.imag))
 
@@ -190,48 +170,48 @@ def load_admittance(frequency, ohms=LOAD_OHMS, farads=LOAD_FARADS):
 def read_front(folder):
     levels = [read(folder, f"front_{index}") for index in range(len(FRONT_DBM))]
     operating = levels[FRONT_DBM.index(OPERATING_DBM)]
-    vin = carrier(operating, "v(in_p)", "v(in_n)")
-    source = carrier(operating, "v(xsource.sp)", "v(xsource.sn)")
+    vin = post.carrier(operating, "v(in_p)", "v(in_n)")
+    source = post.carrier(operating, "v(xsource.sp)", "v(xsource.sn)")
     result = {
-        "vin": np.array([carrier(vectors, "v(in_p)", "v(in_n)") for vectors in levels]),
-        "u50": np.array([carrier(vectors, "v(o_p)", "v(o_n)") for vectors in levels]),
-        "tap": np.array([carrier(vectors, "v(tap)") for vectors in levels]),
+        "vin": np.array([post.carrier(vectors, "v(in_p)", "v(in_n)") for vectors in levels]),
+        "u50": np.array([post.carrier(vectors, "v(o_p)", "v(o_n)") for vectors in levels]),
+        "tap": np.array([post.carrier(vectors, "v(tap)") for vectors in levels]),
         "zin": LOAD_OHMS * vin / (source - vin),
-        "u_low": carrier(read(folder, "front_low"), "v(o_p)", "v(o_n)"),
-        "icc": -mean_last_cycles(operating, "i(vvcc)"),
-        "viref": mean_last_cycles(operating, "v(iref)"),
-        "iiref": mean_last_cycles(operating, "i(viref)"),
+        "u_low": post.carrier(read(folder, "front_low"), "v(o_p)", "v(o_n)"),
+        "icc": -post.mean_last_cycles(operating, "i(vvcc)"),
+        "viref": post.mean_last_cycles(operating, "v(iref)"),
+        "iiref": post.mean_last_cycles(operating, "i(viref)"),
     }
 
     into_input = read(folder, "front_in")
-    frequency = np.real(ac_vector(into_input, "frequency"))
-    small_vin = ac_vector(into_input, "v(in_p)") - ac_vector(into_input, "v(in_n)")
+    frequency = np.real(post.lookup(into_input, "frequency"))
+    small_vin = post.lookup(into_input, "v(in_p)") - post.lookup(into_input, "v(in_n)")
     result["frequency"] = frequency
-    result["front50"] = (ac_vector(into_input, "v(o_p)") - ac_vector(into_input, "v(o_n)")) / small_vin
+    result["front50"] = (post.lookup(into_input, "v(o_p)") - post.lookup(into_input, "v(o_n)")) / small_vin
 
     into_output = read(folder, "front_out")
-    vo = ac_vector(into_output, "v(o_p)") - ac_vector(into_output, "v(o_n)")
+    vo = post.lookup(into_output, "v(o_p)") - post.lookup(into_output, "v(o_n)")
     result["zo"] = 1.0 / (2.0 / vo - 1.0 / SPLITTER_OHMS)
 
     into_tap = read(folder, "front_tap")
-    result["ztap"] = 1.0 / (1.0 / ac_vector(into_tap, "v(tap)") - load_admittance(frequency))
+    result["ztap"] = 1.0 / (1.0 / post.lookup(into_tap, "v(tap)") - load_admittance(frequency))
     return result
 
 
 def read_split(folder):
     levels = [read(folder, f"split_{index}") for index in range(len(SPLIT_DBM))]
-    common = np.array([carrier(vectors, "v(o_p)", "v(o_n)") for vectors in levels])
-    ports = np.array([carrier(vectors, "v(a_p)", "v(a_n)") for vectors in levels])
-    current = np.array([carrier(vectors, "i(vmo_p)") for vectors in levels])
+    common = np.array([post.carrier(vectors, "v(o_p)", "v(o_n)") for vectors in levels])
+    ports = np.array([post.carrier(vectors, "v(a_p)", "v(a_n)") for vectors in levels])
+    current = np.array([post.carrier(vectors, "i(vmo_p)") for vectors in levels])
     result = {"u": common, "zw_large": common / 2 / current, "t_large": ports / common}
 
     into_common = read(folder, "split_o")
-    frequency = np.real(ac_vector(into_common, "frequency"))
-    vo = ac_vector(into_common, "v(o_p)") - ac_vector(into_common, "v(o_n)")
-    va = ac_vector(into_common, "v(a_p)") - ac_vector(into_common, "v(a_n)")
+    frequency = np.real(post.lookup(into_common, "frequency"))
+    vo = post.lookup(into_common, "v(o_p)") - post.lookup(into_common, "v(o_n)")
+    va = post.lookup(into_common, "v(a_p)") - post.lookup(into_common, "v(a_n)")
     termination = LOAD_OHMS + 1.0 / (2j * math.pi * frequency * DC_BLOCK)
     into_port = read(folder, "split_iso")
-    isolation = ac_vector(into_port, "v(b_p)") / ac_vector(into_port, "v(a_p)")
+    isolation = post.lookup(into_port, "v(b_p)") / post.lookup(into_port, "v(a_p)")
     result.update({
         "frequency": frequency,
         "zw": 1.0 / (2.0 / vo - 1.0 / termination),
@@ -261,24 +241,24 @@ def interface(u50, zo, split):
 def read_core(folder):
     levels = [read(folder, f"core_{index}") for index in range(len(CORE_DBM))]
     result = {
-        "a_i": np.array([carrier(vectors, "v(a_p)", "v(a_n)") for vectors in levels]),
-        "a_q": np.array([carrier(vectors, "v(b_p)", "v(b_n)") for vectors in levels]),
-        "v_i": np.array([carrier(vectors, "v(i_p)", "v(i_n)") for vectors in levels]),
-        "v_q": np.array([carrier(vectors, "v(q_p)", "v(q_n)") for vectors in levels]),
-        "icc": np.array([-mean_last_cycles(vectors, "i(vvcc)") for vectors in levels]),
+        "a_i": np.array([post.carrier(vectors, "v(a_p)", "v(a_n)") for vectors in levels]),
+        "a_q": np.array([post.carrier(vectors, "v(b_p)", "v(b_n)") for vectors in levels]),
+        "v_i": np.array([post.carrier(vectors, "v(i_p)", "v(i_n)") for vectors in levels]),
+        "v_q": np.array([post.carrier(vectors, "v(q_p)", "v(q_n)") for vectors in levels]),
+        "icc": np.array([-post.mean_last_cycles(vectors, "i(vvcc)") for vectors in levels]),
     }
 
     into_inputs = read(folder, "core_in")
-    frequency = np.real(ac_vector(into_inputs, "frequency"))
-    va = ac_vector(into_inputs, "v(a_p)") - ac_vector(into_inputs, "v(a_n)")
+    frequency = np.real(post.lookup(into_inputs, "frequency"))
+    va = post.lookup(into_inputs, "v(a_p)") - post.lookup(into_inputs, "v(a_n)")
     result["frequency"] = frequency
-    result["c"] = (ac_vector(into_inputs, "v(i_p)") - ac_vector(into_inputs, "v(i_n)")) / va
+    result["c"] = (post.lookup(into_inputs, "v(i_p)") - post.lookup(into_inputs, "v(i_n)")) / va
 
     into_output = read(folder, "core_out")
-    vout = ac_vector(into_output, "v(i_p)") - ac_vector(into_output, "v(i_n)")
+    vout = post.lookup(into_output, "v(i_p)") - post.lookup(into_output, "v(i_n)")
     # the two loads of a copy in series: 100 ohm and 10 ff
     result["zout"] = 1.0 / (1.0 / vout - load_admittance(frequency, 2 * LOAD_OHMS, LOAD_FARADS / 2))
-    result["rev"] = abs(at_carrier(frequency, (ac_vector(into_output, "v(a_p)") - ac_vector(into_output, "v(a_n)")) / vout))
+    result["rev"] = abs(at_carrier(frequency, (post.lookup(into_output, "v(a_p)") - post.lookup(into_output, "v(a_n)")) / vout))
     return result
 
 
@@ -341,15 +321,6 @@ def model_card(name, values):
     return f".model {name} notary_feed " + " ".join(f"{key}={value:.6g}" for key, value in values.items())
 
 
-def copies(vectors, frequency=CARRIER_HZ):
-    """Output power of each copy and the tap, in dBm."""
-    result = {}
-    for name, (plus, minus) in post.COPIES.items():
-        result[name] = figures.dbm(carrier(vectors, plus, minus, frequency), 2 * LOAD_OHMS)
-    result["tap"] = figures.dbm(carrier(vectors, "v(tap)", frequency=frequency), LOAD_OHMS)
-    return result
-
-
 def block_runs(folder, root, header, netlist):
     saved = "v(in_p) v(in_n) v(o_p) v(o_n) v(a_p) v(a_n) v(b_p) v(b_n) v(i_p) v(i_n) v(q_p) v(q_n) v(tap)"
     front = ["v(in_p)", "v(in_n)", "v(xsource.sp)", "v(xsource.sn)", "v(o_p)", "v(o_n)", "v(tap)", "v(iref)", "i(vvcc)", "i(viref)"]
@@ -380,7 +351,7 @@ def whole_run(folder, root, header, netlist):
     circuit = "\n".join(bench_circuit(root, "tran.sp"))
     control = [f"save {' '.join(OUTPUTS)}", TRAN, f"write whole.raw {' '.join(OUTPUTS)}"]
     simulate(folder, "whole", deck("whole circuit at 58 GHz, -3 dBm", header, netlist, root, circuit, control))
-    return copies(read(folder, "whole"))
+    return post.copies(read(folder, "whole"))
 
 
 def model_runs(folder, root, header, netlist, card):
@@ -402,8 +373,8 @@ def model_runs(folder, root, header, netlist, card):
                     f"write flat_{index}.raw {' '.join(OUTPUTS)}"]
     body = f"{card}\n.param fc=58e9 pc=-3\n{modelled}"
     simulate(folder, "model", deck("model at 58 GHz, -3 dBm, and across the band", header, netlist, root, body, control, osdi))
-    flat = [copies(read(folder, f"flat_{index}"), frequency) for index, (frequency, _) in enumerate(grid)]
-    return copies(read(folder, "model")), flat
+    flat = [post.copies(read(folder, f"flat_{index}"), frequency) for index, (frequency, _) in enumerate(grid)]
+    return post.copies(read(folder, "model")), flat
 
 
 def main():

@@ -12,11 +12,39 @@ COPIES = {"i": ("v(i_p)", "v(i_n)"), "q": ("v(q_p)", "v(q_n)")}
 PINS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(tap)")
 
 
-def vector(vectors, name):
+def lookup(vectors, name):
+    """A vector as the raw file holds it, complex for an AC run."""
     for key in (name, name[2:-1] if name.startswith("v(") else name):
         if key in vectors:
-            return np.real(vectors[key])
+            return np.asarray(vectors[key])
     raise KeyError(f"vector {name} missing")
+
+
+def vector(vectors, name):
+    return np.real(lookup(vectors, name))
+
+
+def carrier(vectors, plus, minus=None, frequency=CARRIER_HZ):
+    """Complex carrier amplitude of a node, or of the difference of two, over the last cycles."""
+    time = vector(vectors, "time")
+    wave = vector(vectors, plus)
+    if minus:
+        wave = wave - vector(vectors, minus)
+    return spectrum.fundamental(time, wave, frequency)
+
+
+def mean_last_cycles(vectors, name, frequency=CARRIER_HZ):
+    time = vector(vectors, "time")
+    return float(np.mean(spectrum.last_cycles(time, vector(vectors, name), frequency)[1]))
+
+
+def copies(vectors, frequency=CARRIER_HZ):
+    """Output power of each copy and the tap, in dBm."""
+    result = {}
+    for name, (plus, minus) in COPIES.items():
+        result[name] = figures.dbm(carrier(vectors, plus, minus, frequency), 2 * LOAD_OHMS)
+    result["tap"] = figures.dbm(carrier(vectors, "v(tap)", frequency=frequency), LOAD_OHMS)
+    return result
 
 
 def tran(folder):

@@ -6,6 +6,12 @@ import subprocess
 SOURCES = ["xschem", "spice", "signoff", "benches", "notaryfeed", "Makefile"]
 
 
+def environment(folder):
+    """ngspice's environment in a signoff run folder: its start-up file, which loads the kit's
+    device models, lies in the run's spice folder."""
+    return dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(os.path.join(folder, "..", "..", "..", "spice")))
+
+
 def copy(root, folder):
     """A fresh copy of the project's design sources in folder, for a variant run."""
     if os.path.exists(folder):

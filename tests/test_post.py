@@ -60,3 +60,14 @@ def test_settle_time_of_a_current_still_outside_is_none():
 
 def test_quiet_reads_the_strongest_pin(case):
     assert post.quiet(case("post", "quiet_known"))["idle_dbm"] == pytest.approx(-30.0, abs=0.1)
+
+
+def test_copies_of_known_sines():
+    time = np.arange(0, 1e-9, 0.05e-12)
+    wave = np.sin(2 * np.pi * 58e9 * time)
+    vectors = {"time": time, "i_p": 0.2 * wave, "i_n": -0.2 * wave, "q_p": 0.1 * wave, "q_n": -0.1 * wave,
+               "tap": 0.1 * wave}
+    found = post.copies(vectors)
+    assert found["i"] == pytest.approx(10 * np.log10(0.4 ** 2 / 200 / 1e-3), abs=1e-3)
+    assert found["i"] - found["q"] == pytest.approx(6.0206, abs=1e-3)
+    assert found["tap"] == pytest.approx(10 * np.log10(0.1 ** 2 / 100 / 1e-3), abs=1e-3)

@@ -48,3 +48,8 @@ def test_figures_of_one_run():
 def test_figures_of_a_failed_or_missing_run_are_none():
     assert tree.figures(SIM_OUTPUT, "sparam", "ff_cold") is None
     assert tree.figures(SIM_OUTPUT, "tran", "ss_hot") is None
+
+
+def test_environment_points_at_the_run_spice_folder(tmp_path):
+    folder = tmp_path / "spec" / "tran" / "tt"
+    assert tree.environment(str(folder))["SPICE_USERINIT_DIR"] == str(tmp_path / "spice")
