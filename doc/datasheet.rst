@@ -66,7 +66,7 @@ Figures
 .. include:: figures.rst
 
 Every figure of this table comes from one ``signoff run signoff/notary_feed.toml``, the one that
-``.ci/run`` made on a clean clone of commit 886284c, with the carrier at 58 GHz and -3 dBm unless
+``.ci/run`` made on a clean clone of commit f2b35f1, with the carrier at 58 GHz and -3 dBm unless
 the row says otherwise. Min, Typ and Max are the least figure, the tt figure and the greatest
 figure over the four corners. The amplitude and phase rows give the mean of 30 fixed-seed
 mismatch samples at tt as Typ, and that mean less and plus 3 sigma as Min and Max, untrimmed.
