@@ -47,14 +47,15 @@ with the carrier on and counts vcc and the iref pin, about 99 mW at tt.
 ## Results
 
 Every figure below comes from the `signoff run signoff/notary_feed.toml` of `.ci/run` on a clean
-clone of commit f2b35f1; later commits changed only documents. The run covers the corners tt, ss_hot, ss_cold and ff_cold with 30 fixed-seed mismatch
-samples at tt. It simulates core from its extracted layout, and inbuf, wilk and tapbuf, which are
-never drawn, from their schematics. `spec/table.md` is a copy of that run's own table
-(build/signoff/notary_feed/spec/table.md), which labels such runs "on the schematic", and
-`doc/figures.rst` holds the figure of every corner from the same run. Flatness is the Verilog-A
-model's figure, and model_agreement is the model minus those transistors. The run took 26 minutes
-on 8 cores and ended in SIGNOFF OPEN, with the uncaught model fault as its only open item. Open
-items stand in `signoff/pending` with their reasons.
+clone of commit f2b35f1; later commits changed only documents. The run covers the corners tt,
+ss_hot, ss_cold and ff_cold with 30 fixed-seed mismatch samples at tt. It simulates core from its
+extracted layout, and inbuf, wilk and tapbuf, which are never drawn, from their schematics.
+`spec/table.md` is a copy of that run's own table (build/signoff/notary_feed/spec/table.md), which
+labels such runs "on the schematic", and `doc/figures.rst` holds the figure of every corner from
+the same run. Flatness is the Verilog-A model's figure, and model_agreement is the model minus
+those transistors. The run took 26 minutes on 8 cores and ended in SIGNOFF OPEN, with the
+uncaught model fault as its only open item. Open items stand in `signoff/pending` with their
+reasons.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
