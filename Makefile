@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-XSCHEM_CELLS := bias outbuf isonet inbuf wilk tapbuf
+XSCHEM_CELLS := bias outbuf isonet decap inbuf wilk tapbuf
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -83,7 +83,7 @@ build/python.stamp:
 
 # core is one drawn cell: its own level plus the leaf cells below it, without the wire-load
 # estimates of the schematic, because the drawn cell brings its own
-build/cells/core.spice: spice/core.spice build/xschem/outbuf.spice build/xschem/isonet.spice build/xschem/bias.spice
+build/cells/core.spice: spice/core.spice build/xschem/outbuf.spice build/xschem/isonet.spice build/xschem/bias.spice build/xschem/decap.spice
 	@mkdir -p build/cells
 	cat $^ | sed '/^Cwire_/d' > $@
 
