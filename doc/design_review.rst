@@ -78,8 +78,8 @@ stand in ``signoff/pending`` with their reason.
      - fault ``core_bias_wrong_line`` in signoff/core.toml (fails lvs); fault
        ``split_input_on_o_p`` in signoff/notary_feed.toml (fails spec:model_agreement). The
        planned slip, the input buffer's cascode bases on vb_in (``inbuf_cascode_on_base``),
-       stops ngspice's whole-circuit transient at its first step, so it is *open* as a fault that
-       is not caught
+       stops ngspice's whole-circuit transient at its first step through a fault of ngspice's
+       VBIC in saturation (doc/failures.rst), so it is *open* as a fault that is not caught
    * - 9
      - The tap buffer is single-ended, so an emitter-to-emitter ballast bypass does not exist.
      - minor

@@ -152,9 +152,63 @@ Model power falling three times too fast with frequency (model run)
 
 Model fault on the input buffer's cascode bases stops ngspice
    With the input buffer's cascode bases on vb_in, its CE units sit at 0.13 V collector to
-   emitter with 0.92 V on their base-emitter junctions. The operating point converges, but the
-   whole-circuit transient stops at its first time step at every corner ("timestep too small",
-   at a CE unit). Gear or trapezoidal integration, smaller steps, a larger gmin or gshunt, node
-   shunts, more iterations and initial conditions from the operating point all stop the same way
-   at tt (design run). The fault is kept and listed as not caught. A second top-level slip, the negative splitter fed from
-   o_p, is caught by the model's agreement row.
+   emitter with 0.92 V on their base-emitter junctions, so their base-collector junctions conduct
+   at about 0.84 V. The operating point converges, but the whole-circuit transient stops at its
+   initial time point at every corner ("timestep too small", at a CE unit). The cause is
+   ngspice's VBIC. Its load routine stamps the current of the epi charge Qbcx (the kit's qco,
+   1e-18 C) without the conductance-times-voltage term that its other charges carry, so a
+   transient step adds a current of about dQbcx/dVbcx times Vbcx over the step length. While the
+   base-collector junction is reverse-biased that term is nil; once the junction conducts it
+   grows as the step shrinks, so a run with short first steps stops and a run with long ones
+   carries a false current. Gear integration, 100 iterations a time point and a gmin of 1e-9
+   stop the same way. One npn13G2 held in saturation by two sources shows it:
+
+   .. code-block:: spice
+
+      * npn13G2 held in saturation by two sources
+      .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+      vb b 0 0.9
+      vc c 0 0.115
+      xq c b 0 0 npn13G2
+      .control
+      set num_threads=1
+      op
+      print i(vb)
+      tran 0.25p 20p
+      .endc
+      .end
+
+   The base current of a correct run stays at its operating-point value, because nothing moves.
+
+   ======================================  ==================  ==================================
+   Case                                    Operating point     Transient
+   ======================================  ==================  ==================================
+   as above                                3.95 uA             stops at the initial time point
+   tran 1p 100p                            3.95 uA             65.4 uA
+   tran 10p 1n                             3.95 uA             37.0 uA
+   tran 100p 10n                           3.95 uA             15.2 uA
+   vc at 1.0 V                             2.74 uA             2.74 uA
+   a copy of the kit's card with qco 0     3.95 uA             3.95 uA
+   ======================================  ==================  ==================================
+
+   With the input buffer's units on that copy of the card, the whole circuit with the fault runs
+   at tt and gives -21.7 dBm a copy, -25.4 dBm at the tap and a margin of -17.7 dB, and without
+   the fault -0.449 dBm against -0.450 dBm on the kit's card, so qco matters only where a
+   base-collector junction conducts (design runs). No correct deck avoids the stop, because the
+   kit's card is the one to simulate, and the AC benches do not see the slip (return loss
+   -8.31 dB and isolation -32.5 dB at tt against -8.31 and -31.8 dB without it, loop phase margin
+   74.8 deg against 71.7 deg). The fault is kept and listed as not caught. A second
+   top-level slip, the negative splitter fed from o_p, is caught by the model's agreement row.
+
+rppd vmax warnings at ss_hot and ff_cold
+   The tran bench prints the kit's rppd warning "V(i1,c) voltage is greater than specified by
+   vmax" (or i2) for 72 resistors at ss_hot (the 64 CE ballasts, the four base terminations, both
+   isolation resistors and two bias resistors) and 9 at ff_cold, and none at tt or ss_cold.
+   V(i1,c) is the voltage from a resistor's end to its body terminal, the substrate, and not the
+   voltage across the body. The kit's card sets no vmax, so r3_cmc's default of 9.9e9 V applies:
+   a lone rppd prints nothing with 1e9 V from end to body and prints with 2e10 V. Every rppd and
+   rsil body is on vss, and every node of the converged operating point lies between 0 and 3 V,
+   so no converged point comes near. The warnings come from ngspice's first Newton attempt at the
+   operating point, which diverges at these corners before gmin stepping converges (an
+   operating-point run alone prints the same 156 lines at ss_hot). tt takes the same fallback
+   without so large an iterate and ss_cold converges at once. The warnings are harmless.

@@ -98,6 +98,9 @@ the stretch limit because the input buffer compresses softly: a copy rises 1.6 t
 input rises from -5 to -1 dBm. The planted slip of the negative splitter fed from o_p is caught
 by model_agreement. The planned slip of the input buffer's cascode bases on vb_in stops ngspice's
 whole-circuit transient at its first step, so it is listed in `signoff/pending` as not caught.
+The stop is ngspice's own: its VBIC adds a false epi-charge current once a base-collector
+junction conducts, and one saturated npn13G2 between two sources stops the same way
+(doc/failures.rst).
 
 At the crossed corners of `make crossed` (doc/crossed.rst) two cases miss the output power and
 stand listed in `signoff/pending`: HBT wcs with resistors and capacitors at bcs, hot at low
