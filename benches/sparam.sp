@@ -61,5 +61,21 @@ let rl = max(ac1.rl_i, ac2.rl_q)
 let iso = max(max(ac3.iso_ap, ac4.iso_bp), max(ac5.iso_an, iso_bn))
 echo "rl_db = $&rl"
 echo "iso_db = $&iso"
+
+* each copy's port stays passive: least real part of its own impedance from 1 to 300 ghz
+alter @iinj_bn[acmag] = 0
+alter @iport_ip[acmag] = 1
+alter @iport_in[acmag] = 1
+ac dec 40 1g 300g
+let zwide = 1/(1/(v(i_p) - v(i_n)) - 1/100 - j(2*pi*frequency*10e-15))
+let zre_i = vecmin(real(zwide))
+alter @iport_ip[acmag] = 0
+alter @iport_in[acmag] = 0
+alter @iport_qp[acmag] = 1
+alter @iport_qn[acmag] = 1
+ac dec 40 1g 300g
+let zwide = 1/(1/(v(q_p) - v(q_n)) - 1/100 - j(2*pi*frequency*10e-15))
+let zre = min(ac7.zre_i, vecmin(real(zwide)))
+echo "zout_re_min_ohm = $&zre"
 .endc
 .end

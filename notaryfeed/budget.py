@@ -8,10 +8,9 @@ import shutil
 import subprocess
 import sys
 import textwrap
-import tomllib
 from collections import namedtuple
 
-from . import post, rst
+from . import post, rst, tree
 
 # class, cell that holds it and instance names there, and the kit device and terminal nets in the flat core
 CLASSES = [
@@ -281,8 +280,7 @@ def names(items):
 
 def netlists(config):
     """Cells that the benches simulate from their extracted layout, and cells simulated from their schematic."""
-    with open(config, "rb") as handle:
-        cells = tomllib.load(handle).get("cell", [])
+    cells = tree.configuration(config).get("cell", [])
     return [cell["name"] for cell in cells if "layout" in cell], [cell["name"] for cell in cells if "layout" not in cell]
 
 

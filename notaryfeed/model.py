@@ -136,11 +136,12 @@ def deck(title, header, netlist, root, body, control, osdi=None):
     return "\n".join(lines)
 
 
-def bench_circuit(root, name):
-    """The circuit lines of a bench deck, its title, includes and control left out."""
+def bench_circuit(root, name="transient.spice"):
+    """The circuit lines of the transient benches at -3 dBm, their includes and control left out."""
     with open(os.path.join(root, "benches", name)) as handle:
         text = handle.read().splitlines()
-    return [line for line in text[1:text.index(".control")] if not line.lower().startswith(".include ")]
+    circuit = [line for line in text[:text.index(".control")] if not line.lower().startswith(".include ")]
+    return [".param pin=-3 lines=1"] + circuit
 
 
 def simulate(folder, name, text):
@@ -348,7 +349,7 @@ def block_runs(folder, root, header, netlist):
 
 
 def whole_run(folder, root, header, netlist):
-    circuit = "\n".join(bench_circuit(root, "tran.sp"))
+    circuit = "\n".join(bench_circuit(root))
     control = [f"save {' '.join(OUTPUTS)}", TRAN, f"write whole.raw {' '.join(OUTPUTS)}"]
     simulate(folder, "whole", deck("whole circuit at 58 GHz, -3 dBm", header, netlist, root, circuit, control))
     return post.copies(read(folder, "whole"))
@@ -361,8 +362,8 @@ def model_runs(folder, root, header, netlist, card):
                               capture_output=True, text=True)
     if compiled.returncode != 0 or not os.path.exists(osdi):
         raise RunError(f"openvaf failed: {compiled.stdout}{compiled.stderr}")
-    circuit = "\n".join(bench_circuit(root, "tran.sp"))
-    modelled = re.sub(r"(?m)^xdut (.*) notary_feed$", r"ndut \1 notary_feed_fit", circuit)
+    circuit = "\n".join(bench_circuit(root))
+    modelled = re.sub(r"(?m)^xdut (.*) notary_feed lines=\S+$", r"ndut \1 notary_feed_fit", circuit)
     modelled = re.sub(r"(?m)^(xsource in_p in_n carrier) pin=\S+", r"\1 pin={pc} f={fc}", modelled)
     if "ndut" not in modelled or "{fc}" not in modelled:
         raise RunError("the tran bench's circuit has no xdut or xsource line to replace")

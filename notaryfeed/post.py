@@ -10,6 +10,9 @@ CARRIER_HZ = 58e9
 LOAD_OHMS = 50.0
 COPIES = {"i": ("v(i_p)", "v(i_n)"), "q": ("v(q_p)", "v(q_n)")}
 PINS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(tap)")
+TAILS = ("i(l.xdut.xfeed.xbuffers.lline_t_i)", "i(l.xdut.xfeed.xbuffers.lline_t_q)")
+VCAS = "v(xdut.xfeed.vcas)"
+CE_UNITS_PER_BUFFER = 32
 
 
 def lookup(vectors, name):
@@ -69,6 +72,10 @@ def tran(folder):
     def on_grid(name):
         return np.interp(grid, time, vector(vectors, name))
 
+    # a ce unit's share of its buffer's tail current, at the operating point and driven
+    tails = [np.abs(vector(vectors, name)) for name in TAILS]
+    unit = [float(np.mean([tail[0] for tail in tails])), float(np.mean([np.mean(on_grid(name)) for name in TAILS]))]
+
     pin_volts = on_grid("v(iref)")
     power = np.mean(pin_volts * on_grid("i(viref)")) - np.mean(on_grid("v(vcc)") * on_grid("i(vvcc)"))
 
@@ -79,6 +86,9 @@ def tran(folder):
         "tap_dbm": tap_dbm,
         "supply_mw": power * 1e3,
         "iref_v": float(pin_volts.max()),
+        "ce_unit_ma": unit[0] / CE_UNITS_PER_BUFFER * 1e3,
+        "ce_unit_driven_ma": abs(unit[1]) / CE_UNITS_PER_BUFFER * 1e3,
+        "vcas_v": float(np.mean(on_grid(VCAS))),
         "margin_db": figures.margin(copies, tap_dbm, phase, carrier_first),
     }
 

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 
 SOURCES = ["xschem", "spice", "signoff", "benches", "notaryfeed", "Makefile"]
 
@@ -44,3 +45,19 @@ def figures(text, bench, corner):
         return None
     pairs = (pair.split("=", 1) for pair in line.group(1).split(", "))
     return {name: value.split("..")[0] for name, value in pairs}
+
+
+def configuration(path, root="."):
+    """A sign-off configuration with its included files added in: their lists joined, their tables merged."""
+    with open(os.path.join(root, path), "rb") as handle:
+        found = tomllib.load(handle)
+    included = found.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in configuration(name, root).items():
+            if isinstance(value, list):
+                found[key] = value + found.get(key, [])
+            elif isinstance(value, dict):
+                found[key] = {**value, **found.get(key, {})}
+            else:
+                found.setdefault(key, value)
+    return found

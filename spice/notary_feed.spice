@@ -1,14 +1,15 @@
 * feed brings out the follower gate and the splitter outputs for the loop and sparam benches
-.subckt notary_feed in_p in_n i_p i_n q_p q_n tap iref vcc vss
-xfeed in_p in_n i_p i_n q_p q_n tap iref iref a_p a_n b_p b_n vcc vss feed
+* lines scales every drawn feed line's estimate, for the doubled-inductance bench
+.subckt notary_feed in_p in_n i_p i_n q_p q_n tap iref vcc vss lines=1
+xfeed in_p in_n i_p i_n q_p q_n tap iref iref a_p a_n b_p b_n vcc vss feed lines={lines}
 .ends notary_feed
 
-.subckt feed in_p in_n i_p i_n q_p q_n tap iref gate a_p a_n b_p b_n vcc vss
+.subckt feed in_p in_n i_p i_n q_p q_n tap iref gate a_p a_n b_p b_n vcc vss lines=1
 xin in_p in_n o_p o_n vb_in vcas vcc vss inbuf
 xsplit_p o_p a_p b_p vss wilk
 xsplit_n o_n a_n b_n vss wilk
 xtap o_p o_n tap vb_tap vcas vcc vss tapbuf
-xbuffers a_p a_n b_p b_n i_p i_n q_p q_n iref gate vb_in vb_tap vcas vcc vss buffers
+xbuffers a_p a_n b_p b_n i_p i_n q_p q_n iref gate vb_in vb_tap vcas vcc vss buffers lines={lines}
 xwires o_p o_n a_p a_n b_p b_n vss wires
 .ends feed
 
@@ -23,7 +24,7 @@ cwire_b_n b_n vss 4f
 .ends wires
 
 * the drawn core with the output buffers' coils, which sit outside it
-.subckt buffers a_p a_n b_p b_n i_p i_n q_p q_n iref gate vb_in vb_tap vcas vcc vss
+.subckt buffers a_p a_n b_p b_n i_p i_n q_p q_n iref gate vb_in vb_tap vcas vcc vss lines=1
 xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
 + qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
 
@@ -32,16 +33,32 @@ xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
 * it raised the cascode units' phase term about threefold in a budget run
 * 100 ph at the collector resonates the drawn collector line with the 90 ohm shunt, for the
 * return loss at ss_cold
-xmatch_ip a_p ib_p coil l=80p
-xmatch_in a_n ib_n coil l=80p
-xmid_i im_p im_n coil l=1n
-xload_ip ic_p vcc coil l=100p
-xload_in ic_n vcc coil l=100p
-xtail_i itail vss coil l=40p
-xmatch_qp b_p qb_p coil l=80p
-xmatch_qn b_n qb_n coil l=80p
-xmid_q qm_p qm_n coil l=1n
-xload_qp qc_p vcc coil l=100p
-xload_qn qc_n vcc coil l=100p
-xtail_q qtail vss coil l=40p
+xmatch_ip a_p lb_ip coil l=55p
+xmatch_in a_n lb_in coil l=55p
+xmid_i lm_ip lm_in coil l=1n
+xload_ip lc_ip vcc coil l=80p
+xload_in lc_in vcc coil l=80p
+xtail_i lt_i vss coil l=30p
+xmatch_qp b_p lb_qp coil l=55p
+xmatch_qn b_n lb_qn coil l=55p
+xmid_q lm_qp lm_qn coil l=1n
+xload_qp lc_qp vcc coil l=80p
+xload_qn lc_qn vcc coil l=80p
+xtail_q lt_q vss coil l=30p
+
+* drawn feed lines from each coil port to its row, estimated from the layout (build/layout/lines.spice)
+lline_b_ip lb_ip ib_p {lines*line_match}
+lline_b_in lb_in ib_n {lines*line_match}
+lline_m_ip lm_ip im_p {lines*line_mid}
+lline_m_in lm_in im_n {lines*line_mid}
+lline_c_ip lc_ip ic_p {lines*line_load}
+lline_c_in lc_in ic_n {lines*line_load}
+lline_t_i lt_i itail {lines*line_tail}
+lline_b_qp lb_qp qb_p {lines*line_match}
+lline_b_qn lb_qn qb_n {lines*line_match}
+lline_m_qp lm_qp qm_p {lines*line_mid}
+lline_m_qn lm_qn qm_n {lines*line_mid}
+lline_c_qp lc_qp qc_p {lines*line_load}
+lline_c_qn lc_qn qc_n {lines*line_load}
+lline_t_q lt_q qtail {lines*line_tail}
 .ends buffers

@@ -62,6 +62,9 @@ def tran_vectors(i_amp=0.2, q_amp=0.1, q_phase=-5.0, tap_amp=0.1, q_sign=1.0):
         "i(vvcc)": -0.05 + 0 * time,
         "v(iref)": 2.0 + 0 * time,
         "i(viref)": 0.5e-3 + 0 * time,
+        "v(xdut.xfeed.vcas)": 1.78 + 0 * time,
+        "i(l.xdut.xfeed.xbuffers.lline_t_i)": -0.016 + 0.0008 * (time > 20e-12),
+        "i(l.xdut.xfeed.xbuffers.lline_t_q)": -0.016 + 0.0016 * (time > 20e-12),
     }
 
 
@@ -153,6 +156,7 @@ def write_all(folder=CASES):
     write_raw(path("post", "tran_missing", "tran.raw"), {"time": time, "v(i_p)": carrier(time, 0.1, 0)})
     write_raw(path("post", "tran_no_pin_current", "tran.raw"), without(tran_vectors(), "i(viref)"))
     write_raw(path("post", "tran_no_pin_voltage", "tran.raw"), without(tran_vectors(), "v(iref)"))
+    write_raw(path("post", "tran_no_tail", "tran.raw"), without(tran_vectors(), "i(l.xdut.xfeed.xbuffers.lline_t_q)"))
 
     # 1 ns span on the line spectrum's own 1.25 ps grid, so that no interpolation blurs the line
     time = np.arange(1001) * 1.25e-12

@@ -25,6 +25,13 @@ def test_pin_voltage_is_the_highest_over_the_measured_cycles(case):
     assert result["iref_v"] == pytest.approx(2.05, abs=1e-3)
 
 
+def test_unit_current_and_vcas(case):
+    result = post.tran(case("post", "tran_known"))
+    assert result["ce_unit_ma"] == pytest.approx(0.5, abs=1e-6)
+    assert result["ce_unit_driven_ma"] == pytest.approx((16.0 - 1.2) / 32, abs=1e-6)
+    assert result["vcas_v"] == pytest.approx(1.78, abs=1e-6)
+
+
 def test_tran_imbalance_sign_follows_the_copies(case):
     result = post.tran(case("post", "tran_swapped"))
     assert result["imbalance_db"] == pytest.approx(-6.02, abs=0.01)
@@ -40,7 +47,7 @@ def test_truncated_run_prints_no_figure(case, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("name", ["tran_missing", "tran_no_pin_current", "tran_no_pin_voltage"])
+@pytest.mark.parametrize("name", ["tran_missing", "tran_no_pin_current", "tran_no_pin_voltage", "tran_no_tail"])
 def test_missing_vector_prints_no_figure(case, capsys, name):
     assert post.main(["tran", case("post", name)]) == 1
     assert capsys.readouterr().out == ""

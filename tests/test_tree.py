@@ -53,3 +53,18 @@ def test_figures_of_a_failed_or_missing_run_are_none():
 def test_environment_points_at_the_run_spice_folder(tmp_path):
     folder = tmp_path / "spec" / "tran" / "tt"
     assert tree.environment(str(folder))["SPICE_USERINIT_DIR"] == str(tmp_path / "spice")
+
+
+def test_configuration_adds_its_includes(tmp_path):
+    (tmp_path / "cells.toml").write_text('[[cell]]\nname = "core"\nlayout = "core.gds"\n[spice]\noptions = "x"\n')
+    (tmp_path / "top.toml").write_text('include = ["cells.toml"]\n[[cell]]\nname = "inbuf"\n[[bench]]\nname = "tran"\n')
+    found = tree.configuration("top.toml", str(tmp_path))
+    assert [cell["name"] for cell in found["cell"]] == ["core", "inbuf"]
+    assert found["spice"] == {"options": "x"}
+    assert [bench["name"] for bench in found["bench"]] == ["tran"]
+
+
+def test_configuration_of_a_missing_include_fails(tmp_path):
+    (tmp_path / "top.toml").write_text('include = "absent.toml"\n')
+    with pytest.raises(OSError):
+        tree.configuration("top.toml", str(tmp_path))

@@ -17,7 +17,7 @@ TARGETS = {"notary_feed": "spice/notary_feed.spice"}
 def prepare(name, folder):
     tree.copy(ROOT, folder)
     # attempts are schematic runs: the drawn layout follows the final design alone
-    config = os.path.join(folder, "signoff", "notary_feed.toml")
+    config = os.path.join(folder, "signoff", "common", "cells.toml")
     text = open(config).read()
     with open(config, "w") as handle:
         handle.write(re.sub(r'(?m)^(layout = "build/layout/core.gds"|parasitics = "c")\n', "", text))
