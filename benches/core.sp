@@ -1,7 +1,8 @@
 core: both output buffers alone at 58 GHz, driven at the splitter ports through their match
 .include spice/notary_feed.spice
 .include benches/fixture.spice
-vvcc vcc 0 {vdd}
+vvcc vcc_pad 0 {vdd}
+xbond vcc_pad vcc bond_wire
 vvio vio 0 {vio}
 xref vio ref bench_ref
 viref ref iref 0

@@ -20,3 +20,9 @@ iset gate 0 pwl(0 {start} {delay} {start} {delay+1n} {iset})
 xdiode gate gate vio vio sg13_hv_pmos w=40u l=2u ng=8
 xout iref gate vio vio sg13_hv_pmos w=40u l=2u ng=8
 .ends bench_ref
+
+* bond wire of the vcc pin, part of the package and not of the macro
+.subckt bond_wire pad chip
+lbond pad mid 0.5n
+rbond mid chip 0.2
+.ends bond_wire

@@ -1,7 +1,8 @@
 overdrive: carrier at 58 GHz, -1 dBm, every node kept for the collector-emitter peaks
 .include spice/notary_feed.spice
 .include benches/fixture.spice
-vvcc vcc 0 {vdd}
+vvcc vcc_pad 0 {vdd}
+xbond vcc_pad vcc bond_wire
 vvio vio 0 {vio}
 xref vio iref bench_ref
 xsource in_p in_n carrier pin=-1

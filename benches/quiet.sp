@@ -1,7 +1,8 @@
 quiet: carrier off, 50 mV supply step and a kick on one input side
 .include spice/notary_feed.spice
 .include benches/fixture.spice
-vvcc vcc 0 pwl(0 {vdd} 50p {vdd} 60p {vdd+0.05})
+vvcc vcc_pad 0 pwl(0 {vdd} 50p {vdd} 60p {vdd+0.05})
+xbond vcc_pad vcc bond_wire
 vvio vio 0 {vio}
 xref vio iref bench_ref
 xsource in_p in_n carrier pin=-300 kick=0.05

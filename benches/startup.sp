@@ -4,7 +4,8 @@ startup: vcc ramps in 100 ns, with the reference first and 200 ns late
 * gear integration, because the late reference's arrival stops the trapezoidal run at hot corners
 .option method=gear
 .param vstart={vdd} istart=0.5m idelay=1p
-vvcc vcc 0 pwl(0 {vstart} 100n {vdd})
+vvcc vcc_pad 0 pwl(0 {vstart} 100n {vdd})
+xbond vcc_pad vcc bond_wire
 vvio vio 0 {vio}
 xref vio iref bench_ref start={istart} delay={idelay}
 xsource in_p in_n carrier pin=-300

@@ -1,6 +1,7 @@
 .include spice/notary_feed.spice
 .include benches/fixture.spice
-vvcc vcc 0 {vdd}
+vvcc vcc_pad 0 {vdd}
+xbond vcc_pad vcc bond_wire
 vvio vio 0 {vio}
 xref vio iref_source bench_ref
 * ammeter at the pin, so that supply_mw counts the pin and not the bench mirror

@@ -32,7 +32,8 @@ LOAD_FARADS = 20e-15
 TRAN = "tran 0.25p 1n"
 OUTPUTS = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(tap)"]
 
-SUPPLY = """vvcc vcc 0 {vdd}
+SUPPLY = """vvcc vcc_pad 0 {vdd}
+xbond vcc_pad vcc bond_wire
 vvio vio 0 {vio}
 xref vio ref bench_ref
 viref ref iref dc 0"""

@@ -70,10 +70,12 @@ def tran_vectors(i_amp=0.2, q_amp=0.1, q_phase=-5.0, tap_amp=0.1, q_sign=1.0):
 
 def tran_known():
     """The pin at 2.0 V with a 50 mV ripple at twice the carrier and a 2.4 V hump before the
-    measured cycles, and the bench mirror's rail, which supply_mw must leave out."""
+    measured cycles, and the bench mirror's rail and the pad side of the bond wire, which
+    supply_mw must leave out."""
     vectors = tran_vectors()
     time = vectors["time"]
     vectors["v(iref)"] = 2.0 + 0.05 * np.cos(4 * np.pi * F * time) + 0.4 * (time < 20e-12)
+    vectors["v(vcc_pad)"] = 1.81 + 0 * time
     vectors["v(vio)"] = 3.3 + 0 * time
     vectors["i(vvio)"] = -1e-3 + 0 * time
     return vectors
