@@ -61,6 +61,9 @@ C {lab_wire.sym} 880 280 0 0 {name=l22 lab=collector_n}
 C {capa.sym} 1160 340 0 0 {name=Cwire_collector_n value=3f}
 C {lab_pin.sym} 1160 390 0 0 {name=l23 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 310 0 0 {name=Cout_n w=14.09e-6 l=14.09e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=Cdec[1:0] w=30e-6 l=30e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -450 0 0 {name=l25 lab=vcc}
+C {lab_pin.sym} 200 -390 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1040 -20 0 0 {name=Cbypass[4:0] w=18.205e-6 l=18.205e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 30 0 0 {name=l24 lab=e_n[4:0]}
 N -200 -480 1000 -480 {}
@@ -170,3 +173,6 @@ T {wire estimate} 1175 380 0 0 0.2 0.2 {}
 T {output dc block} 1415 375 0 0 0.2 0.2 {}
 T {ballast bypass,
 differential only} 1055 15 0 0 0.2 0.2 {}
+T {supply decoupling, one 1.35 pF unit
+beside each collector coil for the
+rectified and even-order current} 240 -440 0 0 0.2 0.2 {}

@@ -26,6 +26,9 @@ C {lab_wire.sym} 420 -90 0 0 {name=l4 lab=mid}
 C {lab_pin.sym} 470 -180 0 1 {name=l5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -100 -120 0 0 {name=C7 w=25e-6 l=25e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -70 0 0 {name=l6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 -330 0 0 {name=Cdec[1:0] w=30e-6 l=30e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -360 0 0 {name=l10 lab=vcc}
+C {lab_pin.sym} 200 -300 0 0 {name=l11 lab=vss}
 C {coil.sym} 420 -330 0 0 {name=L1 l=150p}
 C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=C8 w=5e-6 l=5e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_wire.sym} 520 -250 0 0 {name=l7 lab=col}
@@ -94,3 +97,7 @@ o_n loaded like o_p} -460 285 0 0 0.2 0.2 {}
 T {dummy load with c3} -445 475 0 0 0.2 0.2 {}
 T {with r2 the tap base's
 input admittance} -205 465 0 0 0.2 0.2 {}
+T {supply decoupling beside the collector
+coil, 2.7 pF, 1 ohm at 58 GHz, because
+the single-ended tap returns its whole
+carrier current through vcc} 0 -400 0 0 0.2 0.2 {}
