@@ -6,15 +6,15 @@ set bypass_cap 9
 set vcas_cap 20
 set termination {rppd 34 0.515}
 set match_cap 7
-set load {rppd 6 1.81}
-set block_cap 20
+set load {rppd 6 2.4}
+set block_cap 8
 
 # isolation network
 set isolation {rppd 4 1.43}
 set isolation_cap 1.58
 
 # bias mirror
-set reference_ballast {rsil 0.5 27}
+set reference_ballast {rppd 1.5 1.58}
 set base_feed {rppd 0.5 27}
 set sink {rppd 1 7.9}
 set line_feeds {vb_in {rppd 1 2.12} vb_tap {rppd 1 4.49} vb_i {rppd 1 1.16} vb_q {rppd 1 1.16}}

@@ -26,7 +26,7 @@ C {sg13g2_pr/npn13G2.sym} 420 -140 0 1 {name=Q2 Nx=1 model=npn13G2 spiceprefix=X
 C {lab_wire.sym} 400 -240 0 0 {name=l6 lab=mid}
 C {capa.sym} 250 -100 0 0 {name=Cwire_mid value=2f}
 C {lab_pin.sym} 330 -140 0 0 {name=l7 lab=vss}
-C {sg13g2_pr/rsil.sym} 400 -20 0 0 {name=R1 w=0.5e-6 l=27e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -20 0 0 {name=R1 w=1.5e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 400 -80 0 0 {name=l8 lab=tail}
 C {sg13g2_pr/rppd.sym} 560 -200 0 0 {name=R2 w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 500 -140 0 0 {name=l9 lab=base}
@@ -135,10 +135,9 @@ while the loop takes over} 120 -170 0 0 0.2 0.2 {}
 T {reference cascode, q2
 sees the rf units' vce} 500 -330 0 0 0.2 0.2 {}
 T {wire estimate} 265 -75 0 0 0.2 0.2 {}
-T {reference ballast 389 ohm in rsil, +3100 ppm/K
-against +170 ppm/K for rppd, so every mirrored
-current rises with temperature and the gain
-holds hot} 415 32 0 0 0.2 0.2 {}
+T {reference ballast, the ce unit's own rppd,
+so the mirror ratio holds when the kit
+moves rsil and rppd apart} 415 32 0 0 0.2 0.2 {}
 T {reference unit, 0.5 mA} 450 -110 0 0 0.2 0.2 {}
 T {base feed 14 k, same drop as the
 lines at 1/3.8 of their base current} 575 -150 0 0 0.2 0.2 {}

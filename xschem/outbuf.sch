@@ -35,10 +35,10 @@ C {sg13g2_pr/cap_cmim.sym} 560 -260 0 0 {name=Cvcas_p[4:0] w=20e-6 l=20e-6 model
 C {lab_pin.sym} 560 -210 0 0 {name=l7 lab=vss}
 C {capa.sym} 1400 -180 0 0 {name=Cwire_m_p value=3f}
 C {lab_pin.sym} 1400 -130 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 -480 2 0 {name=Rload_p w=6e-6 l=1.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -480 2 0 {name=Rload_p w=6e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {capa.sym} 1150 -340 0 0 {name=Cwire_c_p value=4f}
 C {lab_pin.sym} 1150 -290 0 0 {name=l9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 -470 0 0 {name=Cblock_p w=20e-6 l=20e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -470 0 0 {name=Cblock_p w=8e-6 l=8e-6 model=cap_cmim m=1 spiceprefix=X}
 C {capa.sym} 1480 -480 0 0 {name=Cwire_out_p value=2f}
 C {lab_pin.sym} 1480 -430 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} -140 260 0 0 {name=l11 lab=vcc}
@@ -58,10 +58,10 @@ C {sg13g2_pr/cap_cmim.sym} 560 560 0 0 {name=Cvcas_n[4:0] w=20e-6 l=20e-6 model=
 C {lab_pin.sym} 560 610 0 0 {name=l17 lab=vss}
 C {capa.sym} 1400 640 0 0 {name=Cwire_m_n value=3f}
 C {lab_pin.sym} 1400 690 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 340 2 0 {name=Rload_n w=6e-6 l=1.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 340 2 0 {name=Rload_n w=6e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {capa.sym} 1150 480 0 0 {name=Cwire_c_n value=4f}
 C {lab_pin.sym} 1150 530 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 350 0 0 {name=Cblock_n w=20e-6 l=20e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 350 0 0 {name=Cblock_n w=8e-6 l=8e-6 model=cap_cmim m=1 spiceprefix=X}
 C {capa.sym} 1480 340 0 0 {name=Cwire_out_n value=2f}
 C {lab_pin.sym} 1480 390 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1060 -40 0 0 {name=Cbypass[15:0] w=9e-6 l=9e-6 model=cap_cmim m=1 spiceprefix=X}
@@ -153,12 +153,14 @@ with the 1 nH mid coil their phase
 term is near zero} 860 -326 0 0 0.2 0.2 {}
 T {vcas return beside each cascode base, 600 fF} 400 -365 0 0 0.2 0.2 {}
 T {wire estimate} 1415 -160 0 0 0.2 0.2 {}
-T {collector shunt 90 ohm, sets
-the return loss, 6 um wide so
-its own mismatch stays small} 800 -510 0 0 0.2 0.2 {}
+T {collector shunt 115 ohm, the dc block and
+the load coil lift the 50 ohm port to it, and
+at this tuning the cascode units' collector
+capacitance leaves the phase nearly alone} 800 -510 0 0 0.2 0.2 {}
 T {wire estimate} 1165 -320 0 0 0.2 0.2 {}
-T {dc block to
-the mixer} 1160 -470 0 0 0.2 0.2 {}
+T {dc block to the mixer,
+about 100 fF, the series arm
+of the output match} 1160 -470 0 0 0.2 0.2 {}
 T {wire estimate} 1495 -460 0 0 0.2 0.2 {}
 T {input match shunt with
 the 80 pH series coil} -45 860 0 0 0.2 0.2 {}
@@ -178,12 +180,14 @@ with the 1 nH mid coil their phase
 term is near zero} 860 494 0 0 0.2 0.2 {}
 T {vcas return beside each cascode base, 600 fF} 400 455 0 0 0.2 0.2 {}
 T {wire estimate} 1415 660 0 0 0.2 0.2 {}
-T {collector shunt 90 ohm, sets
-the return loss, 6 um wide so
-its own mismatch stays small} 800 310 0 0 0.2 0.2 {}
+T {collector shunt 115 ohm, the dc block and
+the load coil lift the 50 ohm port to it, and
+at this tuning the cascode units' collector
+capacitance leaves the phase nearly alone} 800 310 0 0 0.2 0.2 {}
 T {wire estimate} 1165 500 0 0 0.2 0.2 {}
-T {dc block to
-the mixer} 1160 350 0 0 0.2 0.2 {}
+T {dc block to the mixer,
+about 100 fF, the series arm
+of the output match} 1160 350 0 0 0.2 0.2 {}
 T {wire estimate} 1495 360 0 0 0.2 0.2 {}
 T {ballast bypass, differential
 only, one per p/n pair} 1075 0 0 0 0.2 0.2 {}
