@@ -26,6 +26,10 @@ budget: netlists build/layout/core.gds build/python.stamp
 attempts: netlists build/python.stamp
 	python3 benches/attempts/run.py doc/attempts.rst --jobs $(JOBS)
 
+# the mismatch rows on the sign-off's draw and two more seeds at tt, outside CI
+draws: netlists build/layout/core.gds build/python.stamp
+	python3 benches/draws.py doc/draws.rst $(JOBS)
+
 # ac readings of the inbuf collector and the outbuf mid node, and the stage levels, at tt, outside CI
 nodes: netlists build/layout/core.gds build/python.stamp
 	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
@@ -102,4 +106,4 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py build/python.stamp
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
-.PHONY: all test budget attempts nodes crossed drift curves cards model figures netlists layout
+.PHONY: all test budget attempts draws nodes crossed drift curves cards model figures netlists layout

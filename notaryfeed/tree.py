@@ -47,6 +47,14 @@ def figures(text, bench, corner):
     return {name: value.split("..")[0] for name, value in pairs}
 
 
+def row_value(text, row):
+    """The figure that signoff prints for one row ('row NAME, met ...: VALUE unit ...')."""
+    found = re.search(rf"^row {row}, .*?: (-?[\d.]+(?:e[+-]?\d+)?) ", text, re.M)
+    if not found:
+        raise ValueError(f"no row {row} in the output")
+    return float(found.group(1))
+
+
 def configuration(path, root="."):
     """A sign-off configuration with its included files added in: their lists joined, their tables merged."""
     with open(os.path.join(root, path), "rb") as handle:

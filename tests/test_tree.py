@@ -68,3 +68,20 @@ def test_configuration_of_a_missing_include_fails(tmp_path):
     (tmp_path / "top.toml").write_text('include = "absent.toml"\n')
     with pytest.raises(OSError):
         tree.configuration("top.toml", str(tmp_path))
+
+
+ROWS = """row output_power, met on the schematic: -3.29525 dBm (at least -4) at ss_hot
+row phase_mismatch, missed on the schematic: -2.752507 deg (at least -2, at most 2) at tt, 3sigma of 30 samples
+row amplitude_imbalance, met: 1.5e-01 dB (at least -0.3, at most 0.3) at tt
+"""
+
+
+def test_row_value_reads_each_row():
+    assert tree.row_value(ROWS, "output_power") == -3.29525
+    assert tree.row_value(ROWS, "phase_mismatch") == -2.752507
+    assert tree.row_value(ROWS, "amplitude_imbalance") == 0.15
+
+
+def test_row_value_of_a_missing_row_fails():
+    with pytest.raises(ValueError):
+        tree.row_value(ROWS, "tap_power")

@@ -43,10 +43,7 @@ def nominal(text, corner):
 
 
 def three_sigma(text, row):
-    found = re.search(rf"^row {row}, .*?: (-?[\d.e+-]+) ", text, re.M)
-    if not found:
-        raise RuntimeError(f"no row {row}")
-    return abs(float(found.group(1)))
+    return abs(tree.row_value(text, row))
 
 
 def attempt(name, jobs):
