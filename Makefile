@@ -91,17 +91,19 @@ build/cells/core.spice: spice/core.spice build/xschem/outbuf.spice build/xschem/
 	@mkdir -p build/cells
 	cat $^ | sed '/^Cwire_/d' > $@
 
-# core layout: magic draws it, then rppd gets the block layer that magic leaves out
+# core layout: magic draws it and writes the feed lines' inductance estimates, then rppd gets the
+# block layer that magic leaves out
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/core.gds doc/core_layout.png
 
-build/layout/core.gds: layout/core.tcl layout/extblock.py build/python.stamp
+build/layout/core.gds build/layout/lines.spice &: layout/core.tcl layout/extblock.py build/python.stamp
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/core.gds
+	rm -f build/layout/*.mag build/layout/core.gds build/layout/lines.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl </dev/null
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+	@for file in core.gds lines.spice; do \
+	  test -s build/layout/$$file || { echo "magic wrote no build/layout/$$file"; exit 1; }; done
+	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
 
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
