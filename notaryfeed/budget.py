@@ -27,7 +27,7 @@ CLASSES = [
     ("isolation cmim", "isonet", "xc*", "cap_cmim a_? b_?"),
 ]
 
-# bias mirror devices of the flat core, never moved
+# bias mirror and supply decoupling devices of the flat core, never moved
 # its vcas capacitor has the nets of the buffers' vcas decoupling capacitors, so both rules name a size too
 BIAS_MIRROR = [
     "npn13g2 iref * *",
@@ -37,6 +37,7 @@ BIAS_MIRROR = [
     "cap_cmim gate vss",
     "cap_cmim vb_* vss",
     "cap_cmim vcas vss l=36.5u",
+    "cap_cmim vcc vss",
 ]
 CORE = "core"
 I_SIDE = ["a_?", "ib_?", "im_?", "ic_?", "ie_?", "i_?", "itail", "vb_i"]
