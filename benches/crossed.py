@@ -1,5 +1,5 @@
-"""Run the short benches once at the crossed corners of benches/crossed.toml and write
-doc/crossed.rst. Outside CI; the locked corners stay as they are."""
+"""Run every bench once at the crossed corners of signoff/crossed.toml, the two that its sign-off runs
+and those it leaves out, and write doc/crossed.rst. Outside CI."""
 import concurrent.futures
 import os
 import subprocess
@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from notaryfeed import rst, tree
 
 CONFIG = "benches/crossed.toml"
-CORNERS = ["ss_cold_high", "ff_hot_low", "slow_hbt_fast_passives", "fast_hbt_slow_passives", "skew_hot", "skew_cold"]
+CORNERS = [corner["name"] for corner in tree.configuration(CONFIG)["corner"]]
 SHOWN = {
     "tran": ["pout_dbm", "tap_dbm", "margin_db", "supply_mw", "iref_v"],
     "sparam": ["rl_db", "iso_db"],

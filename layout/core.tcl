@@ -10,7 +10,7 @@ set load {rppd 6 2.4}
 set block_cap 8
 
 # supply decoupling beside each buffer, units of side by side um
-set decap_units 4
+set decap_units 2
 set decap_side 30
 
 # isolation network

@@ -64,6 +64,10 @@ C {sg13g2_pr/cap_cmim.sym} 1400 310 0 0 {name=Cout_n w=14.09e-6 l=14.09e-6 model
 C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=Cdec[1:0] w=30e-6 l=30e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -450 0 0 {name=l25 lab=vcc}
 C {lab_pin.sym} 200 -390 0 0 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 -420 0 0 {name=Cdamp[11:0] w=30e-6 l=30e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -450 0 0 {name=l27 lab=vcc}
+C {sg13g2_pr/rppd.sym} 400 -360 0 0 {name=Rdamp w=20e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -330 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1040 -20 0 0 {name=Cbypass[4:0] w=18.205e-6 l=18.205e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 30 0 0 {name=l24 lab=e_n[4:0]}
 N -200 -480 1000 -480 {}
@@ -176,3 +180,7 @@ differential only} 1055 15 0 0 0.2 0.2 {}
 T {supply decoupling, one 1.35 pF unit
 beside each collector coil for the
 rectified and even-order current} 240 -440 0 0 0.2 0.2 {}
+T {bond wire damping, 16.2 pF through
+10 ohm, about 1.5 times sqrt(L/C) of the
+0.5 nH wire against the macro's 10.8 pF
+of plain decoupling} 440 -400 0 0 0.2 0.2 {}
