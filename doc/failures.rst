@@ -101,6 +101,45 @@ Copies under -4 dBm at two crossed corners, open
    stand in signoff/pending. The same run first stopped the startup deck at that skew, which
    gear integration mended.
 
+Feed lines of the drawn core in no bench
+   Magic extracts capacitance only, and each match coil landed at the core's edge with an
+   85 um Metal4 strip to a 175 um base row fed from one end, about 265 pH that no bench saw.
+   The core is redrawn so that each port sits on the edge over the middle of its half and a
+   straight trunk runs to a feed bar that taps its row at four points, no unit more than 22 um
+   from a tap. The layout script writes each line's straight-bar estimate to
+   build/layout/lines.spice (match 32.0 pH, load 28.5 pH, mid 37.7 pH, tail 51.0 pH), the top
+   level puts them in series with the coils, and the coils are retuned around them. Drawing it
+   met five rule and netlist faults:
+
+   1. Magic centres its TopVia1 array with a 0.15 um border, which left under 0.42 um of
+      enclosure (TV1.d) on some box sizes. Via areas are now whole numbers of 0.84 um pitches.
+   2. A 2.0 um via box got no TopVia2 cut, so the mid port floated (LVS, and -9.7 dBm). Via feet
+      are now at least 2.2 um.
+   3. The decoupling's TopMetal2 exceeded 30 um (Slt.c.TM2) and the wide-line spacing (TM2.bR).
+      It is now one strip a column, 5 um apart, with Metal5 only where units sit (Slt.c.M5).
+   4. The DC block's plate split the top row's vss plane, which left caps tied to vss only
+      through the substrate (LVS). A Metal4 line now joins the cascodes' ties.
+   5. Two-level feed trees on neighbouring metals added about 16 fF base to mid and 16 fF base
+      to tail, and the core bench fell to -8.2 dBm at ss_hot. One-level bars on separate
+      metals, a vcas shield under the match trunk and wider trunk spacing give -6.1 dBm.
+
+   The bars' capacitance raised each collector from 48 to 68 fF and each base from 84 to 96 fF,
+   so the drawn core alone reads 0.2 to 0.6 dB lower than the old one (``signoff run
+   signoff/core.toml``), and the output match was retuned (below).
+
+Supply fed from an ideal source
+   The benches fed vcc from an ideal source and the macro had no decoupling, so that source was
+   the AC ground between every block. With 0.5 nH and 0.2 ohm of bond wire, vcc carried 35 mV
+   of carrier at tt and the tap fell 1.1 dB. Every bench now feeds vcc through the wire, and the
+   macro has 2.7 pF beside each stage that draws RF current (input buffer, tap buffer, each
+   output buffer). With that plain decoupling alone the wire rang near 1.9 GHz (27 ohm peak) and
+   quiet read -39.2 dBm at ss_hot and -39.4 dBm at ss_cold, still ringing in the last
+   nanosecond, and the carrier's turn-on read supply power 0.85 mW high at tt (design runs). A
+   damped branch of 16.2 pF through 10 ohm, about 1.5 times sqrt(L/C), takes the peak to about
+   9 ohm and quiet to -63.5 dBm, and the tap then loses at most 0.16 dB against an ideal supply
+   (schematic core, ss_hot). The wire's DC drop, 12 mV at 58 mA, costs 0.1 dB of copy at
+   ss_hot, which no decoupling recovers.
+
 Base termination and first ballast under the rppd length rule
    A 0.41 um ballast and a 0.485 um termination are shorter than the kit's 0.5 um minimum
    (Rppd.e), so the drawn core could not pass DRC and LVS together. Every rppd in the core is

@@ -6,7 +6,7 @@ set bypass_cap 9
 set vcas_cap 20
 set termination {rppd 34 0.515}
 set match_cap 7
-set load {rppd 6 2.4}
+set load {rppd 6 2.0}
 set block_cap 8
 
 # supply decoupling beside each buffer, units of side by side um

@@ -28,23 +28,27 @@ cwire_b_n b_n vss 4f
 xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
 + qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
 
-* the mid node is 45.9 + j10.3 ms differential at 58 ghz without its coil (make nodes), so the
-* cascode inputs set it; 1 nh cancels a quarter of the susceptance, while a coil that resonates
-* it raised the cascode units' phase term about threefold in a budget run
-* 100 ph at the collector resonates the drawn collector line with the 90 ohm shunt, for the
-* return loss at ss_cold
-xmatch_ip a_p lb_ip coil l=55p
-xmatch_in a_n lb_in coil l=55p
-xmid_i lm_ip lm_in coil l=1n
-xload_ip lc_ip vcc coil l=80p
-xload_in lc_in vcc coil l=80p
-xtail_i lt_i vss coil l=30p
-xmatch_qp b_p lb_qp coil l=55p
-xmatch_qn b_n lb_qn coil l=55p
-xmid_q lm_qp lm_qn coil l=1n
-xload_qp lc_qp vcc coil l=80p
-xload_qn lc_qn vcc coil l=80p
-xtail_q lt_q vss coil l=30p
+* each coil is sized with its drawn feed line in series (build/layout/lines.spice)
+* match: 36 ph and the 32 ph line tune the base node for the most gain at ss_hot
+* mid: the node is set by the cascode inputs (make nodes), and the coil with its lines cancels
+* about a quarter of its susceptance; a coil that resonates it raised the cascode units' phase
+* term about threefold in a budget run
+* load: 50 ph and the 28.5 ph line, against the collector's 68 ff, 100 ohm shunt and 100 ff dc
+* block, give return loss below -8 db at every corner with the cascode units' phase term near
+* its null
+* tail: the 51 ph line already carries most of the common-mode inductance that 40 ph gave
+xmatch_ip a_p lb_ip coil l=36p
+xmatch_in a_n lb_in coil l=36p
+xmid_i lm_ip lm_in coil l=0.925n
+xload_ip lc_ip vcc coil l=50p
+xload_in lc_in vcc coil l=50p
+xtail_i lt_i vss coil l=10p
+xmatch_qp b_p lb_qp coil l=36p
+xmatch_qn b_n lb_qn coil l=36p
+xmid_q lm_qp lm_qn coil l=0.925n
+xload_qp lc_qp vcc coil l=50p
+xload_qn lc_qn vcc coil l=50p
+xtail_q lt_q vss coil l=10p
 
 * drawn feed lines from each coil port to its row, estimated from the layout (build/layout/lines.spice)
 lline_b_ip lb_ip ib_p {lines*line_match}

@@ -23,7 +23,7 @@ C {capa.sym} 600 -60 0 0 {name=Cwire_base_p value=3f}
 C {sg13g2_pr/npn13G2.sym} 740 -140 0 0 {name=Qamp_p[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 510 -140 0 0 {name=l4 lab=base_p}
 C {lab_pin.sym} 810 -140 0 1 {name=l5 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 -20 0 0 {name=Rballast_p[4:0] w=4e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -20 0 0 {name=Rballast_p[4:0] w=4e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 760 -80 0 0 {name=l6 lab=e_p[4:0]}
 C {sg13g2_pr/npn13G2.sym} 740 -300 0 0 {name=Qcas_p[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 760 -220 0 0 {name=l7 lab=mid_p}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 810 -300 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 560 -240 0 0 {name=Cvcas_p[2:0] w=14.09e-6 l=14.09e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 560 -190 0 0 {name=l9 lab=vss}
 C {coil.sym} 760 -420 0 0 {name=Ltank_p l=181p}
-C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=Rback_p w=2.93e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -420 0 0 {name=Rback_p w=2.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 880 -360 0 0 {name=l10 lab=collector_p}
 C {capa.sym} 1160 -300 0 0 {name=Cwire_collector_p value=3f}
 C {lab_pin.sym} 1160 -250 0 0 {name=l11 lab=vss}
@@ -48,7 +48,7 @@ C {capa.sym} 600 580 0 0 {name=Cwire_base_n value=3f}
 C {sg13g2_pr/npn13G2.sym} 740 500 0 0 {name=Qamp_n[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 510 500 0 0 {name=l16 lab=base_n}
 C {lab_pin.sym} 810 500 0 1 {name=l17 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 620 0 0 {name=Rballast_n[4:0] w=4e-6 l=1.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 620 0 0 {name=Rballast_n[4:0] w=4e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 760 560 0 0 {name=l18 lab=e_n[4:0]}
 C {sg13g2_pr/npn13G2.sym} 740 340 0 0 {name=Qcas_n[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 760 420 0 0 {name=l19 lab=mid_n}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 810 340 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 560 400 0 0 {name=Cvcas_n[2:0] w=14.09e-6 l=14.09e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 560 450 0 0 {name=l21 lab=vss}
 C {coil.sym} 760 220 0 0 {name=Ltank_n l=181p}
-C {sg13g2_pr/rppd.sym} 1000 220 0 0 {name=Rback_n w=2.93e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 220 0 0 {name=Rback_n w=2.4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 880 280 0 0 {name=l22 lab=collector_n}
 C {capa.sym} 1160 340 0 0 {name=Cwire_collector_n value=3f}
 C {lab_pin.sym} 1160 390 0 0 {name=l23 lab=vss}
@@ -148,8 +148,8 @@ T {collector coil 181 pH, tuned below
 sets the 35 to 80 ohm output that the
 splitters need for isolation; at 95 pH
 (real near 56 GHz) iso_db is -12 dB} 530 -465 0 0 0.2 0.2 {}
-T {collector shunt
-68 ohm} 1150 -430 0 0 0.2 0.2 {}
+T {collector shunt 83 ohm, the
+back-termination of the splitters} 1150 -430 0 0 0.2 0.2 {}
 T {wire estimate} 1175 -260 0 0 0.2 0.2 {}
 T {output dc block} 1415 -265 0 0 0.2 0.2 {}
 T {input match to 50 ohm} -85 545 0 0 0.2 0.2 {}
@@ -171,8 +171,8 @@ T {collector coil 181 pH, tuned below
 sets the 35 to 80 ohm output that the
 splitters need for isolation; at 95 pH
 (real near 56 GHz) iso_db is -12 dB} 530 175 0 0 0.2 0.2 {}
-T {collector shunt
-68 ohm} 1150 210 0 0 0.2 0.2 {}
+T {collector shunt 83 ohm, the
+back-termination of the splitters} 1150 210 0 0 0.2 0.2 {}
 T {wire estimate} 1175 380 0 0 0.2 0.2 {}
 T {output dc block} 1415 375 0 0 0.2 0.2 {}
 T {ballast bypass,

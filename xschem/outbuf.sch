@@ -35,7 +35,7 @@ C {sg13g2_pr/cap_cmim.sym} 560 -260 0 0 {name=Cvcas_p[4:0] w=20e-6 l=20e-6 model
 C {lab_pin.sym} 560 -210 0 0 {name=l7 lab=vss}
 C {capa.sym} 1400 -180 0 0 {name=Cwire_m_p value=3f}
 C {lab_pin.sym} 1400 -130 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 -480 2 0 {name=Rload_p w=6e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -480 2 0 {name=Rload_p w=6e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {capa.sym} 1150 -340 0 0 {name=Cwire_c_p value=4f}
 C {lab_pin.sym} 1150 -290 0 0 {name=l9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 -470 0 0 {name=Cblock_p w=8e-6 l=8e-6 model=cap_cmim m=1 spiceprefix=X}
@@ -58,7 +58,7 @@ C {sg13g2_pr/cap_cmim.sym} 560 560 0 0 {name=Cvcas_n[4:0] w=20e-6 l=20e-6 model=
 C {lab_pin.sym} 560 610 0 0 {name=l17 lab=vss}
 C {capa.sym} 1400 640 0 0 {name=Cwire_m_n value=3f}
 C {lab_pin.sym} 1400 690 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 340 2 0 {name=Rload_n w=6e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 340 2 0 {name=Rload_n w=6e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {capa.sym} 1150 480 0 0 {name=Cwire_c_n value=4f}
 C {lab_pin.sym} 1150 530 0 0 {name=l19 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 350 0 0 {name=Cblock_n w=8e-6 l=8e-6 model=cap_cmim m=1 spiceprefix=X}
@@ -153,7 +153,7 @@ with the 1 nH mid coil their phase
 term is near zero} 860 -326 0 0 0.2 0.2 {}
 T {vcas return beside each cascode base, 600 fF} 400 -365 0 0 0.2 0.2 {}
 T {wire estimate} 1415 -160 0 0 0.2 0.2 {}
-T {collector shunt 115 ohm, the dc block and
+T {collector shunt 100 ohm, the dc block and
 the load coil lift the 50 ohm port to it, and
 at this tuning the cascode units' collector
 capacitance leaves the phase nearly alone} 800 -510 0 0 0.2 0.2 {}
@@ -180,7 +180,7 @@ with the 1 nH mid coil their phase
 term is near zero} 860 494 0 0 0.2 0.2 {}
 T {vcas return beside each cascode base, 600 fF} 400 455 0 0 0.2 0.2 {}
 T {wire estimate} 1415 660 0 0 0.2 0.2 {}
-T {collector shunt 115 ohm, the dc block and
+T {collector shunt 100 ohm, the dc block and
 the load coil lift the 50 ohm port to it, and
 at this tuning the cascode units' collector
 capacitance leaves the phase nearly alone} 800 310 0 0 0.2 0.2 {}
