@@ -23,7 +23,7 @@ C {capa.sym} 600 -60 0 0 {name=Cwire_base_p value=3f}
 C {sg13g2_pr/npn13G2.sym} 740 -140 0 0 {name=Qamp_p[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 510 -140 0 0 {name=l4 lab=base_p}
 C {lab_pin.sym} 810 -140 0 1 {name=l5 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 -20 0 0 {name=Rballast_p[4:0] w=4e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 -20 0 0 {name=Rballast_p[4:0] w=4e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 760 -80 0 0 {name=l6 lab=e_p[4:0]}
 C {sg13g2_pr/npn13G2.sym} 740 -300 0 0 {name=Qcas_p[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 760 -220 0 0 {name=l7 lab=mid_p}
@@ -48,7 +48,7 @@ C {capa.sym} 600 580 0 0 {name=Cwire_base_n value=3f}
 C {sg13g2_pr/npn13G2.sym} 740 500 0 0 {name=Qamp_n[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 510 500 0 0 {name=l16 lab=base_n}
 C {lab_pin.sym} 810 500 0 1 {name=l17 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 620 0 0 {name=Rballast_n[4:0] w=4e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 620 0 0 {name=Rballast_n[4:0] w=4e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 760 560 0 0 {name=l18 lab=e_n[4:0]}
 C {sg13g2_pr/npn13G2.sym} 740 340 0 0 {name=Qcas_n[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_wire.sym} 760 420 0 0 {name=l19 lab=mid_n}
@@ -139,8 +139,8 @@ the bases are driven about
 6 vt at -3 dBm, so the stage
 limits and flattens the level} 435 -15 0 0 0.2 0.2 {}
 T {wire estimate} 615 -35 0 0 0.2 0.2 {}
-T {ce unit near 1.1 mA, five a side} 860 -146 0 0 0.2 0.2 {}
-T {ballast 82 ohm} 775 25 0 0 0.2 0.2 {}
+T {ce unit near 1.5 mA, five a side} 860 -146 0 0 0.2 0.2 {}
+T {ballast 62 ohm} 775 25 0 0 0.2 0.2 {}
 T {cascode unit, one per ce unit} 860 -306 0 0 0.2 0.2 {}
 T {vcas decoupling} 470 -345 0 0 0.2 0.2 {}
 T {collector coil 181 pH, tuned below
@@ -162,8 +162,8 @@ the bases are driven about
 6 vt at -3 dBm, so the stage
 limits and flattens the level} 435 625 0 0 0.2 0.2 {}
 T {wire estimate} 615 605 0 0 0.2 0.2 {}
-T {ce unit near 1.1 mA, five a side} 860 494 0 0 0.2 0.2 {}
-T {ballast 82 ohm} 775 665 0 0 0.2 0.2 {}
+T {ce unit near 1.5 mA, five a side} 860 494 0 0 0.2 0.2 {}
+T {ballast 62 ohm} 775 665 0 0 0.2 0.2 {}
 T {cascode unit, one per ce unit} 860 334 0 0 0.2 0.2 {}
 T {vcas decoupling} 470 295 0 0 0.2 0.2 {}
 T {collector coil 181 pH, tuned below

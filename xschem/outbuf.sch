@@ -144,11 +144,11 @@ T {base termination 6 ohm, keeps
 the ce units' input capacitance
 off the phase} 215 -45 0 0 0.2 0.2 {}
 T {wire estimate} 435 -35 0 0 0.2 0.2 {}
-T {ce unit, sixteen a side near 0.47 mA,
+T {ce unit, sixteen a side near 0.49 mA,
 so the area draw averages out of the gain} 860 -166 0 0 0.2 0.2 {}
 T {ballast 320 ohm,
-about 150 mV at 0.47 mA} 775 5 0 0 0.2 0.2 {}
-T {cascode unit, five a side near 1.5 mA,
+about 157 mV at 0.49 mA} 775 5 0 0 0.2 0.2 {}
+T {cascode unit, five a side near 1.6 mA,
 with the 1 nH mid coil their phase
 term is near zero} 860 -326 0 0 0.2 0.2 {}
 T {vcas return beside each cascode base, 600 fF} 400 -365 0 0 0.2 0.2 {}
@@ -170,12 +170,12 @@ T {base termination 6 ohm, keeps
 the ce units' input capacitance
 off the phase} 215 775 0 0 0.2 0.2 {}
 T {wire estimate} 435 785 0 0 0.2 0.2 {}
-T {ce unit, sixteen a side near 0.47 mA,
+T {ce unit, sixteen a side near 0.49 mA,
 so the area draw averages out of the gain} 860 654 0 0 0.2 0.2 {}
 T {ballast 320 ohm,
-about 150 mV at 0.47 mA} 775 825 0 0 0.2 0.2 {}
+about 157 mV at 0.49 mA} 775 825 0 0 0.2 0.2 {}
 T {wire estimate} 1015 945 0 0 0.2 0.2 {}
-T {cascode unit, five a side near 1.5 mA,
+T {cascode unit, five a side near 1.6 mA,
 with the 1 nH mid coil their phase
 term is near zero} 860 494 0 0 0.2 0.2 {}
 T {vcas return beside each cascode base, 600 fF} 400 455 0 0 0.2 0.2 {}

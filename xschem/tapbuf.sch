@@ -11,7 +11,7 @@ C {iopin.sym} -700 160 0 1 {name=p4 lab=vb}
 C {iopin.sym} -700 -180 0 1 {name=p5 lab=vcas}
 C {iopin.sym} -700 -420 0 1 {name=p6 lab=vcc}
 C {iopin.sym} -700 540 0 1 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 -30 0 0 {name=C1 w=5e-6 l=5e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -30 0 0 {name=C1 w=4e-6 l=4e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 100 60 2 0 {name=R1 w=1e-6 l=1.648e-06 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -60 220 0 0 {name=C9 w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
 C {capa.sym} 240 250 0 0 {name=Cwire_base value=2f}
@@ -30,11 +30,11 @@ C {sg13g2_pr/cap_cmim.sym} 200 -330 0 0 {name=Cdec[1:0] w=30e-6 l=30e-6 model=ca
 C {lab_pin.sym} 200 -360 0 0 {name=l10 lab=vcc}
 C {lab_pin.sym} 200 -300 0 0 {name=l11 lab=vss}
 C {coil.sym} 420 -330 0 0 {name=L1 l=150p}
-C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=C8 w=5e-6 l=5e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -220 0 0 {name=C8 w=8e-6 l=8e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_wire.sym} 520 -250 0 0 {name=l7 lab=col}
 C {capa.sym} 640 -190 0 0 {name=Cwire_col value=3f}
 C {lab_pin.sym} 640 -140 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -560 300 0 0 {name=C2 w=5e-6 l=5e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -560 300 0 0 {name=C2 w=4e-6 l=4e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -460 430 0 0 {name=R2 w=1e-6 l=7.893e-07 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -220 430 0 0 {name=C3 w=4.7e-6 l=4.7e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_wire.sym} -330 370 0 0 {name=l9 lab=dummy}
@@ -75,7 +75,7 @@ N -220 370 -220 400 {}
 N -460 370 -460 400 {}
 N -460 460 -460 540 {}
 N -220 460 -220 540 {}
-T {coupler 5 um square, about 38 fF,
+T {coupler 4 um square, about 25 fF,
 sized for the tap at ss_hot with -5 dBm in} -385 15 0 0 0.2 0.2 {}
 T {base feed from vb,
 about 500 ohm} 135 50 0 0 0.2 0.2 {}
@@ -87,10 +87,10 @@ T {ballast bypass
 to vss, 600 fF} 715 165 0 0 0.2 0.2 {}
 T {cascode unit} 520 -186 0 0 0.2 0.2 {}
 T {vcas decoupling} 0 -135 0 0 0.2 0.2 {}
-T {collector coil 150 pH, keeps the cascode
-under 1.45 V peak at ff_cold with -1 dBm in} 500 -345 0 0 0.2 0.2 {}
-T {output dc block
-and match} 900 -245 0 0 0.2 0.2 {}
+T {collector coil 150 pH} 500 -345 0 0 0.2 0.2 {}
+T {output dc block 8 um, about 100 fF,
+transforms the load little, so the cascode
+stays under 1.4 V peak at ff_cold with -1 dBm in} 900 -245 0 0 0.2 0.2 {}
 T {wire estimate} 655 -165 0 0 0.2 0.2 {}
 T {dummy coupler, keeps
 o_n loaded like o_p} -460 285 0 0 0.2 0.2 {}
