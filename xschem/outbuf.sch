@@ -149,8 +149,8 @@ so the area draw averages out of the gain} 860 -166 0 0 0.2 0.2 {}
 T {ballast 320 ohm,
 about 157 mV at 0.49 mA} 775 5 0 0 0.2 0.2 {}
 T {cascode unit, five a side near 1.6 mA,
-with the 1 nH mid coil their phase
-term is near zero} 860 -326 0 0 0.2 0.2 {}
+with the mid coil and the load tuning
+their phase term is near its null} 860 -326 0 0 0.2 0.2 {}
 T {vcas return beside each cascode base, 600 fF} 400 -365 0 0 0.2 0.2 {}
 T {wire estimate} 1415 -160 0 0 0.2 0.2 {}
 T {collector shunt 100 ohm, the dc block and
@@ -176,8 +176,8 @@ T {ballast 320 ohm,
 about 157 mV at 0.49 mA} 775 825 0 0 0.2 0.2 {}
 T {wire estimate} 1015 945 0 0 0.2 0.2 {}
 T {cascode unit, five a side near 1.6 mA,
-with the 1 nH mid coil their phase
-term is near zero} 860 494 0 0 0.2 0.2 {}
+with the mid coil and the load tuning
+their phase term is near its null} 860 494 0 0 0.2 0.2 {}
 T {vcas return beside each cascode base, 600 fF} 400 455 0 0 0.2 0.2 {}
 T {wire estimate} 1415 660 0 0 0.2 0.2 {}
 T {collector shunt 100 ohm, the dc block and
