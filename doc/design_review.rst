@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, and a second reading of the plan later added
 three cases (14 to 16). The first circuit was then read and run at every corner (17 to 26), and
 the changed plan that answered it was reviewed by one reviewer who had no part in it and had
-only the specification and the changed plan (27 to 33). Each row gives the failing case, its
+only the specification and the changed plan (27 to 33). The drawn core and the model were then
+signed off again and run as an RF user would run them, one change at a time (34 to 41), and the
+plan changed for them (output match, bias law, supply network, feed lines) was reviewed by one
+more reviewer with only the specification and the changed plan (42 to 47). Each row gives the failing case, its
 severity, the fix taken and the bench row, run or test that now covers it. Rows marked *open*
 stand in ``signoff/pending`` with their reason.
 
@@ -25,7 +28,7 @@ stand in ``signoff/pending`` with their reason.
      - The input buffer's output is resistively back-terminated and matched, 35 to 80 ohm at
        every corner, and its level is -3 dBm differential.
      - ``sparam`` iso_db at every corner (row isolation); fault ``isonet_wide`` (isonet
-       resistor at a tenth)
+       resistor at a quarter)
    * - 2
      - Supply power was budgeted quiescent, while every CE stage rectifies its drive (17 % more
        current at a base swing of 2 Vt, 34 % at 3 Vt), which gave 103 to 131 mW.
@@ -269,9 +272,8 @@ below are its own runs, not the project's.
      - The kit's corners move rsil and rppd together, so no run skews the reference's rsil
        against the units' rppd (0.85 mA a unit and 1.2 times ikf in a cascode hot).
      - minor
-     - No change to the design yet. Both skews run outside CI; skew_hot misses the output
-       power (-4.22 dBm) and stands in ``signoff/pending``, skew_cold holds (-3.68 dBm).
-     - ``make crossed`` (doc/crossed.rst): skew_hot and skew_cold
+     - Mended by row 38: the reference ballast is now the units' own rppd.
+     - signoff/crossed.toml: skew_hot and skew_cold
    * - 31
      - rsil makes ss_hot a candidate worst corner of the iref pin, with a narrow follower.
      - minor
@@ -287,3 +289,114 @@ below are its own runs, not the project's.
      - minor
      - The reason beside the coil was corrected (case 21).
      - ``make budget``
+   * - 34
+     - The extraction is capacitance only, so no bench saw the drawn lines' inductance: an 85 um
+       strip and a 175 um base row fed from one end, about 265 pH at each match coil. 40 pH more
+       in the match coil took a copy at ss_hot from -3.30 to -6.20 dBm.
+     - serious
+     - Core redrawn with every coil port over the middle of its half and a trunk to a feed bar
+       that taps its row at four points. The layout script writes each line's straight-bar
+       estimate (match 32.0, load 28.5, mid 37.7, tail 51.0 pH) and the top level puts it in
+       series with its coil in every bench; the coils were retuned around them. With every
+       estimate doubled the weaker copy reads -4.66 dBm and the return loss -4.80 dB at ss_hot,
+       *open* after four recorded attempts (doc/failures.rst).
+     - ``tran`` and ``sparam`` at every corner with the estimates; rows doubled_lines_output,
+       doubled_lines_tap, doubled_lines_return_loss
+   * - 35
+     - The copies missed -4 dBm at the low end of the drive range (-4.32 dBm at ss_hot with
+       -5 dBm in), and no transistor run of CI drove below -3 dBm.
+     - serious
+     - The output match lifts the 50 ohm port to a 100 ohm collector shunt through a 100 fF DC
+       block, and the input buffer's units run near 1.5 mA with an 83 ohm back-termination.
+       -2.91 dBm a copy and -7.54 dBm of tap at ss_hot with -5 dBm in.
+     - ``lowdrive`` at every corner (rows low_drive_output, low_drive_tap)
+   * - 36
+     - The phase row held by about 10 %, and about one fresh 30-sample draw in four would have
+       exceeded 2 deg.
+     - serious
+     - The output match is tuned where the cascode units' collector-capacitance term is near its
+       null. 1.75 deg and 0.22 dB on the sign-off draw, and two more draws of the project's own
+       (doc/draws.rst). The 1.6 deg aim was not reached: every design that gained output power
+       raised the CE units' term (doc/failures.rst).
+     - ``tran`` 30 samples (rows amplitude_imbalance, phase_mismatch); ``make draws``;
+       ``make budget``
+   * - 37
+     - vcc came from an ideal source and the macro had no decoupling, so that source was the AC
+       ground between blocks. With 0.5 nH and 0.2 ohm of bond wire the tap fell 1.1 dB at tt.
+     - serious
+     - Every bench feeds vcc through the bond wire. 2.7 pF beside each stage that draws RF current
+       and 16.2 pF through 10 ohm that damps the wire's resonance. The tap loses at most 0.16 dB
+       against an ideal supply.
+     - every bench; ``quiet`` and ``lbase`` at every corner (rows quiet,
+       quiet_base_inductance)
+   * - 38
+     - Two crossed corners missed the output power (-5.33 dBm HBT wcs against passives bcs, hot;
+       -4.22 dBm rsil wcs against rppd bcs at ss_hot), and the mirror ratio depended on two
+       resistor types that the kit moves independently.
+     - serious
+     - The reference ballast is the CE unit's own rppd, so one resistor type sets every mirror
+       ratio, and the gain that the rsil step gave hot comes from the output match and the input
+       buffer. -3.73 and -3.76 dBm at those corners.
+     - signoff/crossed.toml (seven corners, rows function, output_power, tap_power,
+       return_loss, isolation)
+   * - 39
+     - The bias as run differed from the bias as written (0.535 mA a CE unit at tt, 0.604 mA at
+       ss_hot, against 0.47 mA).
+     - minor
+     - With one resistor type the unit current is flat, 0.492 mA at tt and 0.488 mA at ss_hot,
+       and the cells, the README and the budget state the currents of the operating point.
+     - ``tran`` prints ce_unit_ma, ce_unit_driven_ma and vcas_v at every corner
+   * - 40
+     - ss_hot and ff_cold printed the kit's rppd vmax warning for many core resistors.
+     - minor
+     - Harmless: the voltage is end to body, the card's vmax is the model's default, and the
+       warnings come from ngspice's first Newton attempt at the operating point, which diverges
+       before gmin stepping converges (doc/failures.rst).
+     - ``tran`` logs at ss_hot and ff_cold
+   * - 41
+     - The fault inbuf_cascode_on_base was not caught: the whole-circuit transient stops at its
+       initial time point.
+     - serious
+     - The stop comes from ngspice's VBIC in saturation (doc/failures.rst), which no correct deck
+       avoids, and the AC benches do not see the slip. *Open* as a fault that is not caught.
+     - the faults check of signoff/notary_feed.toml
+   * - 42
+     - Return loss with the line estimates doubled was in no row; a 15 pH rise of the load line
+       moves it by about 2 dB.
+     - serious
+     - A row on return loss with the estimates doubled. It reads -4.80 dB at ss_hot and is
+       *open* with row 34.
+     - ``sparam_lines`` at every corner (row doubled_lines_return_loss)
+   * - 43
+     - The -5 dBm row held by 0.1 dB at ss_hot on the plan's provisional line estimates.
+     - serious
+     - More input-buffer current and back-termination after the estimates were final: 1.09 dB
+       of margin.
+     - ``lowdrive`` at ss_hot (row low_drive_output)
+   * - 44
+     - No crossed corner moved the capacitors against the resistors, which detunes the output
+       match (about -7.2 dB of return loss by one block run).
+     - minor
+     - Corner fast_caps_hot added to signoff/crossed.toml: -9.30 dB of return loss.
+     - signoff/crossed.toml
+   * - 45
+     - The kit's RF MIM model puts a 30 um decoupling capacitor's self-resonance at 30.9 GHz, so
+       at 58 GHz it is 0.67 + j4.9 ohm, while the benches see a plain cap_cmim.
+     - minor
+     - Not taken. The benches keep the cap_cmim model, which is the kit's device for the drawn
+       capacitors. The tap buffer returns its carrier current through the decoupling beside it,
+       so its figure carries this uncertainty; it holds 2.5 dB above its floor with -5 dBm in.
+     - ``tran`` and ``lowdrive`` tap_dbm at every corner
+   * - 46
+     - The decoupling's bookkeeping did not add up (10.8 pF of plain decoupling, not 14 pF).
+     - minor
+     - The comments give 10.8 pF and 1.5 times sqrt(L/C).
+     - ``quiet`` at every corner
+   * - 47
+     - A unit whose ballast drops less than the reference's follows the bipolars' corner: an
+       82 ohm ballast mirrored from the 160 mV reference moves 9 % at slow bipolars against fast
+       passives.
+     - minor
+     - No change. The input buffer's current only sets its drive into compression, and the
+       crossed configuration holds the copies and the tap at that corner.
+     - signoff/crossed.toml

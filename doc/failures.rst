@@ -92,14 +92,72 @@ Operating points lost at ss_hot
    the configuration) mends the loop deck and ss_hot. The crossed corner skew_hot still
    stopped the startup deck, and gear integration in that deck mends it there too.
 
-Copies under -4 dBm at two crossed corners, open
-   ``make crossed`` (doc/crossed.rst, extracted core) gives -5.33 dBm with the HBTs at wcs and
-   the resistors and capacitors at bcs, hot at 1.71 V, because the rppd base terminations and
-   collector shunts fall 10 % and the tuned networks move up with the capacitors. It gives
-   -4.22 dBm at ss_hot with the reference's rsil at wcs against the units' rppd at bcs, because
-   every mirrored current rises about 27 % and the cascodes run past ikf. Neither is mended; both
-   stand in signoff/pending. The same run first stopped the startup deck at that skew, which
-   gear integration mended.
+Copies under -4 dBm at two crossed corners
+   ``make crossed`` gave -5.33 dBm with the HBTs at wcs and the resistors and capacitors at bcs,
+   hot at 1.71 V, because the rppd base terminations and collector shunts fall 10 % and the tuned
+   networks move up with the capacitors. It gave -4.22 dBm at ss_hot with the reference's rsil at
+   wcs against the units' rppd at bcs, because every mirrored current rose about 27 % and the
+   cascodes ran past ikf. The reference ballast is now the CE unit's own rppd, so one resistor
+   type sets every mirror ratio, and the output match and the input buffer make up the gain that
+   the rsil step gave hot (below). signoff/crossed.toml gives -3.73 and -3.76 dBm at those
+   corners.
+
+Copies short at -5 dBm and at the crossed corners without the rsil step
+   With the reference on rppd the currents are flat with temperature and a copy lost about
+   1.1 dB at ss_hot, with -3.30 dBm to spare before. The 90 ohm collector shunt took a third of
+   each output stage's signal current. Each attempt below is on the extracted core, and its
+   budget is the CE and cascode classes of ``make budget`` (design runs). Attempts 1 to 3 ran
+   with provisional line estimates (match 20, load 15, mid and tail 10 pH), attempt 1 from an
+   ideal supply, and attempts 4 and 5 with the bond wire, 4 first on the provisional estimates.
+
+   1. A 150 ohm shunt with a 47 fF DC block, so that the block and the load coil lift the 50 ohm
+      port to the shunt. A copy at ss_hot rose to -1.76 dBm, and
+      -2.70 dBm with -5 dBm in, but the 30 samples gave 0.33 dB and 2.75 deg. The budget put
+      the CE units' term at 0.096 deg a sigma against 0.064 deg before: the higher collector
+      impedance raises the cascode's input impedance, so the CE units' mid node swings more and
+      their base-collector capacitance weighs more.
+   2. The old 90 ohm shunt and 600 fF block with the input buffer's units at 1.1 mA: 1.62 deg
+      predicted, but -4.21 dBm at ss_hot, which misses the binding row.
+   3. A 115 ohm shunt and a 100 fF block with seven cascode units a side: the CE term fell to
+      0.066 deg, but the added collector capacitance moved the output match off the cascode
+      units' null (0.063 to 0.082 deg a unit) and the return loss to -5.5 to -6.8 dB.
+   4. The same shunt with five cascode units: 1.71 deg predicted, 1.84 deg from the 30 samples,
+      -2.80 dBm at ss_hot. On the drawn feed lines the collector gained 20 fF and the return loss
+      fell to -6.5 dB, and a 6 um block that mends it raised the phase to 2.30 deg predicted.
+   5. A 100 ohm shunt, an 8 um block and a 50 pH load coil, with the input buffer's units near
+      1.5 mA and its back-termination raised to 83 ohm: 1.81 deg predicted, 1.75 deg from the
+      sign-off's 30 samples, -1.84 dBm at ss_hot, -2.91 dBm with -5 dBm in, -8.44 dB of return
+      loss, 98.6 mW at tt. This is the design.
+
+   The larger input-buffer drive first took the tap cascode to 1.97 V at ff_cold with -1 dBm in.
+   A 4 um coupler and an 8 um tap DC block, which transforms the tap load less, hold it at
+   1.41 V.
+
+Phase mismatch aim of 1.6 deg not reached
+   The aim of 1.6 deg at 3 sigma on the sign-off's draw, for margin on fresh draws, was not met.
+   The CE units carry 91 % of the phase variance, about 0.07 deg a unit a sigma. Seven cascode
+   units a side lowered that term by 9 % but raised the cascode term unless the load coil was
+   retuned off its best return loss. A 5 ohm base termination lowered it by 6 % for 0.9 dB of
+   output. A 0.7 or 1.5 nH mid coil moved nothing. Every output-match change that gained output
+   power raised the CE term in proportion (attempts above). The design reads 1.75 deg on the
+   sign-off draw; doc/draws.rst gives two more draws.
+
+Isolation fault that the redrawn core could not draw
+   The planted isonet fault typed the isolation resistor ten times too wide. In the redrawn
+   core a 40 um rppd reaches the match capacitors beside it and shorts the gate and vcc ports
+   to the substrate, so the core could not be extracted and the fault would not have been
+   caught. The slip is now four times too wide (16 um), which the core draws, and iso_db reads
+   -7.5 dB at tt against the -15 dB limit (design run).
+
+Copies and return loss with the line estimates doubled, open
+   Doubling every line estimate adds 32 pH to each match coil and 28.5 pH to each load coil. At
+   ss_hot the weaker copy then reads -4.66 dBm and the return loss -4.80 dB. The same run on
+   three other output matches (design runs at ss_hot): a 115 ohm shunt with an 8 um block gives
+   -4.19 dBm and -3.74 dB, but -6.5 dB of return loss with the estimates as drawn; with a 6 um
+   block -4.34 dBm and -3.43 dB; a 90 ohm shunt -4.94 dBm and -5.44 dB. The 6 ohm base node
+   makes the input match steep in its series inductance, and the return loss moves about 0.13 dB
+   a picohenry of load line. Shorter lines need the coils to land nearer the rows than the
+   core's edge allows. Both rows stand in signoff/pending.
 
 Feed lines of the drawn core in no bench
    Magic extracts capacitance only, and each match coil landed at the core's edge with an
