@@ -315,9 +315,9 @@ below are its own runs, not the project's.
        exceeded 2 deg.
      - serious
      - The output match is tuned where the cascode units' collector-capacitance term is near its
-       null. 1.75 deg and 0.22 dB on the sign-off draw, and two more draws of the project's own
-       (doc/draws.rst). The 1.6 deg aim was not reached: every design that gained output power
-       raised the CE units' term (doc/failures.rst).
+       null. 1.75 deg and 0.22 dB on the sign-off draw, but 2.08 and 2.18 deg on two more draws
+       of the project's own (doc/draws.rst). *Open*: the 1.6 deg aim was not reached, because
+       every design that gained output power raised the CE units' term (doc/failures.rst).
      - ``tran`` 30 samples (rows amplitude_imbalance, phase_mismatch); ``make draws``;
        ``make budget``
    * - 37

@@ -133,14 +133,16 @@ Copies short at -5 dBm and at the crossed corners without the rsil step
    A 4 um coupler and an 8 um tap DC block, which transforms the tap load less, hold it at
    1.41 V.
 
-Phase mismatch aim of 1.6 deg not reached
+Phase mismatch aim of 1.6 deg not reached, open
    The aim of 1.6 deg at 3 sigma on the sign-off's draw, for margin on fresh draws, was not met.
    The CE units carry 91 % of the phase variance, about 0.07 deg a unit a sigma. Seven cascode
    units a side lowered that term by 9 % but raised the cascode term unless the load coil was
    retuned off its best return loss. A 5 ohm base termination lowered it by 6 % for 0.9 dB of
    output. A 0.7 or 1.5 nH mid coil moved nothing. Every output-match change that gained output
    power raised the CE term in proportion (attempts above). The design reads 1.75 deg on the
-   sign-off draw; doc/draws.rst gives two more draws.
+   sign-off draw but 2.08 and 2.18 deg on two more draws of 30 (``make draws``, doc/draws.rst),
+   so the phase row is met on the sign-off draw without the margin that fresh draws need. It
+   stands in signoff/pending.
 
 Isolation fault that the redrawn core could not draw
    The planted isonet fault typed the isolation resistor ten times too wide. In the redrawn
