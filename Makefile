@@ -49,8 +49,10 @@ drift: netlists build/layout/core.gds build/python.stamp
 # signoff sim clears a bench's whole run folder, so each bench takes its four corners in one call
 curves: netlists build/layout/core.gds build/python.stamp
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
-	signoff sim signoff/notary_feed.toml tran --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1
-	signoff sim signoff/notary_feed.toml sparam --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1
+	# signoff sim exits 1 on a row it prints as missed, such as supply power away from tt; curves.py
+	# reads every run folder and fails on a missing one
+	-signoff sim signoff/notary_feed.toml tran --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1
+	-signoff sim signoff/notary_feed.toml sparam --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1
 	python3 benches/curves.py doc/curves.rst
 
 # the Verilog-A model for a user's deck; the model bench compiles its own copy in its run folder

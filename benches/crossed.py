@@ -43,7 +43,7 @@ def main(output):
     with open(output, "w") as handle:
         handle.write("Crossed corners\n===============\n\n")
         handle.write("Written by ``make crossed`` (benches/crossed.py): the benches tran, sparam, loop, quiet,\n"
-                     "startup and overdrive, once at each corner of benches/crossed.toml with no mismatch\n"
+                     "startup and overdrive, once at each corner of signoff/crossed.toml with no mismatch\n"
                      "samples, on the netlists that signoff/notary_feed.toml simulates.\n\n")
         handle.write(text)
     print(text)

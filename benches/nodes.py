@@ -63,7 +63,10 @@ def inbuf_collector(coil):
 def mid_node():
     """Differential current into the I buffer's mid nodes, its mid coil taken out."""
     def feed_edit(text):
-        text = re.sub(r"(?m)^xmid_i im_p im_n coil .*$", "iprobe im_n im_p dc 0 ac 1", text)
+        # the coil's feed lines stay, open at their far end
+        text, count = re.subn(r"(?m)^xmid_i \S+ \S+ coil .*$", "iprobe im_n im_p dc 0 ac 1", text)
+        if count != 1:
+            raise RuntimeError("no mid coil xmid_i in the deck")
         return text
 
     return (lambda text: text), feed_edit, "v(xdut.xfeed.xbuffers.im_p)-v(xdut.xfeed.xbuffers.im_n)"
@@ -74,7 +77,8 @@ def isolation_with_tank(coil, corner="ff_cold"):
     folder = tree.copy(".", os.path.join("build", "nodes", f"tank_{coil}"))
     # the input buffer is not drawn, so the core's layout is the same
     os.makedirs(os.path.join(folder, "build", "layout"))
-    shutil.copy(os.path.join("build", "layout", "core.gds"), os.path.join(folder, "build", "layout"))
+    for name in ("core.gds", "lines.spice"):
+        shutil.copy(os.path.join("build", "layout", name), os.path.join(folder, "build", "layout"))
     tree.edit(os.path.join(folder, "xschem", "inbuf.sch"), f"s/l=181p/l={coil}/g")
     subprocess.run(["make", "netlists"], cwd=folder, check=True, capture_output=True)
     result = subprocess.run(["signoff", "sim", "signoff/notary_feed.toml", "sparam", "--corner", corner, "--samples", "0"],

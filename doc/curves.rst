@@ -24,15 +24,15 @@ weaker of the I and Q copies is given. The copy floor is -4 dBm.
 ============  =======  ===========  ============  ============
 Carrier, GHz  tt, dBm  ss_hot, dBm  ss_cold, dBm  ff_cold, dBm
 ============  =======  ===========  ============  ============
-54            -0.16    -2.67        -1.58         -0.10
-55            -0.22    -2.83        -1.68         -0.08
-56            -0.29    -2.99        -1.78         -0.08
-57            -0.37    -3.15        -1.88         -0.09
-58            -0.45    -3.30        -1.99         -0.12
-59            -0.54    -3.44        -2.08         -0.16
-60            -0.64    -3.58        -2.17         -0.21
-61            -0.73    -3.72        -2.30         -0.25
-62            -0.83    -3.86        -2.42         -0.31
+54            1.91     -1.12        1.18          3.00
+55            1.94     -1.25        1.12          3.17
+56            1.93     -1.42        1.06          3.27
+57            1.89     -1.62        0.94          3.33
+58            1.81     -1.84        0.77          3.35
+59            1.69     -2.08        0.59          3.35
+60            1.54     -2.29        0.41          3.32
+61            1.36     -2.52        0.23          3.25
+62            1.18     -2.71        0.06          3.16
 ============  =======  ===========  ============  ============
 
 Output power against input power
@@ -48,13 +48,13 @@ A copy is read differentially into 100 ohm, and the tap into its 50 ohm load. Th
 ==========  =========  =========  ===========  =============  =============  ===============
 Input, dBm  I tt, dBm  Q tt, dBm  tap tt, dBm  I ss_hot, dBm  Q ss_hot, dBm  tap ss_hot, dBm
 ==========  =========  =========  ===========  =============  =============  ===============
--11         -5.36      -5.36      -8.95        -9.18          -9.19          -13.76
--9          -3.71      -3.71      -7.27        -7.36          -7.36          -11.92
--7          -2.43      -2.43      -5.94        -5.68          -5.68          -10.22
--5          -1.33      -1.33      -4.82        -4.32          -4.32          -8.81
--3          -0.45      -0.45      -3.91        -3.29          -3.30          -7.75
--1          0.28       0.28       -3.10        -2.61          -2.61          -7.02
-+1          0.77       0.77       -2.47        -2.15          -2.15          -6.54
+-11         -3.04      -3.04      -5.82        -7.75          -7.75          -12.36
+-9          -1.45      -1.45      -4.30        -5.97          -5.97          -10.58
+-7          -0.10      -0.10      -3.07        -4.32          -4.32          -8.93
+-5          1.00       1.00       -2.15        -2.91          -2.91          -7.54
+-3          1.81       1.81       -1.46        -1.84          -1.84          -6.48
+-1          2.31       2.31       -0.95        -1.09          -1.09          -5.73
++1          2.60       2.60       -0.55        -0.56          -0.56          -5.18
 ==========  =========  =========  ===========  =============  =============  ===============
 
 Output return loss
@@ -72,37 +72,37 @@ of the measured admittance, because the mixer's 20 fF a side is load and not chi
 ==============  ========  ========  ============  ============  =============  =============  =============  =============
 Frequency, GHz  I tt, dB  Q tt, dB  I ss_hot, dB  Q ss_hot, dB  I ss_cold, dB  Q ss_cold, dB  I ff_cold, dB  Q ff_cold, dB
 ==============  ========  ========  ============  ============  =============  =============  =============  =============
-50              -6.72     -6.73     -6.54         -6.54         -6.40          -6.41          -7.10          -7.10
-50.5            -6.86     -6.86     -6.66         -6.67         -6.52          -6.53          -7.24          -7.25
-51              -6.99     -6.99     -6.79         -6.79         -6.64          -6.65          -7.39          -7.39
-51.5            -7.12     -7.12     -6.91         -6.91         -6.76          -6.77          -7.53          -7.54
-52              -7.25     -7.25     -7.03         -7.03         -6.88          -6.88          -7.68          -7.69
-52.5            -7.37     -7.38     -7.15         -7.15         -6.99          -7.00          -7.83          -7.84
-53              -7.50     -7.51     -7.26         -7.27         -7.11          -7.11          -7.98          -7.98
-53.5            -7.63     -7.63     -7.37         -7.38         -7.22          -7.22          -8.13          -8.13
-54              -7.75     -7.76     -7.48         -7.48         -7.32          -7.33          -8.27          -8.28
-54.5            -7.87     -7.88     -7.58         -7.59         -7.43          -7.43          -8.42          -8.43
-55              -7.99     -7.99     -7.68         -7.68         -7.52          -7.53          -8.56          -8.57
-55.5            -8.10     -8.11     -7.77         -7.77         -7.62          -7.62          -8.71          -8.71
-56              -8.21     -8.22     -7.85         -7.86         -7.71          -7.71          -8.85          -8.86
-56.5            -8.31     -8.32     -7.93         -7.93         -7.79          -7.79          -8.99          -8.99
-57              -8.41     -8.42     -8.00         -8.00         -7.86          -7.87          -9.12          -9.13
-57.5            -8.50     -8.51     -8.06         -8.06         -7.93          -7.94          -9.25          -9.26
-58              -8.59     -8.59     -8.11         -8.11         -7.99          -8.00          -9.38          -9.38
-58.5            -8.66     -8.67     -8.15         -8.15         -8.04          -8.05          -9.50          -9.50
-59              -8.73     -8.74     -8.18         -8.19         -8.09          -8.09          -9.61          -9.62
-59.5            -8.79     -8.80     -8.21         -8.21         -8.12          -8.13          -9.72          -9.73
-60              -8.84     -8.85     -8.22         -8.22         -8.15          -8.15          -9.82          -9.83
-60.5            -8.88     -8.89     -8.22         -8.22         -8.17          -8.17          -9.91          -9.92
-61              -8.91     -8.92     -8.21         -8.21         -8.17          -8.18          -9.99          -10.00
-61.5            -8.94     -8.94     -8.19         -8.19         -8.17          -8.17          -10.07         -10.07
-62              -8.95     -8.95     -8.16         -8.17         -8.16          -8.16          -10.13         -10.14
-62.5            -8.95     -8.95     -8.13         -8.13         -8.14          -8.14          -10.18         -10.19
-63              -8.94     -8.94     -8.08         -8.08         -8.10          -8.11          -10.22         -10.23
-63.5            -8.92     -8.92     -8.02         -8.02         -8.06          -8.07          -10.25         -10.26
-64              -8.88     -8.89     -7.96         -7.96         -8.02          -8.02          -10.27         -10.28
-64.5            -8.84     -8.85     -7.89         -7.89         -7.96          -7.96          -10.28         -10.28
-65              -8.79     -8.79     -7.81         -7.81         -7.89          -7.89          -10.27         -10.28
-65.5            -8.73     -8.73     -7.72         -7.72         -7.82          -7.82          -10.25         -10.26
-66              -8.66     -8.66     -7.63         -7.63         -7.74          -7.74          -10.22         -10.23
+50              -6.57     -6.57     -6.52         -6.52         -6.37          -6.37          -6.60          -6.60
+50.5            -6.86     -6.86     -6.78         -6.78         -6.62          -6.62          -6.91          -6.91
+51              -7.15     -7.15     -7.04         -7.04         -6.88          -6.88          -7.24          -7.24
+51.5            -7.45     -7.45     -7.30         -7.30         -7.13          -7.13          -7.58          -7.58
+52              -7.76     -7.76     -7.56         -7.56         -7.39          -7.39          -7.93          -7.93
+52.5            -8.08     -8.08     -7.81         -7.81         -7.64          -7.64          -8.30          -8.30
+53              -8.39     -8.39     -8.05         -8.05         -7.89          -7.89          -8.69          -8.69
+53.5            -8.71     -8.71     -8.27         -8.27         -8.12          -8.12          -9.08          -9.08
+54              -9.02     -9.02     -8.48         -8.48         -8.34          -8.34          -9.50          -9.50
+54.5            -9.32     -9.32     -8.66         -8.66         -8.55          -8.55          -9.92          -9.92
+55              -9.61     -9.61     -8.81         -8.81         -8.73          -8.73          -10.35         -10.35
+55.5            -9.88     -9.88     -8.94         -8.94         -8.89          -8.89          -10.80         -10.80
+56              -10.12    -10.12    -9.02         -9.02         -9.02          -9.02          -11.24         -11.24
+56.5            -10.34    -10.34    -9.07         -9.07         -9.11          -9.11          -11.68         -11.68
+57              -10.51    -10.51    -9.09         -9.09         -9.17          -9.17          -12.11         -12.11
+57.5            -10.64    -10.64    -9.06         -9.06         -9.20          -9.20          -12.52         -12.52
+58              -10.73    -10.73    -9.00         -9.00         -9.18          -9.18          -12.90         -12.90
+58.5            -10.76    -10.76    -8.90         -8.90         -9.13          -9.13          -13.23         -13.23
+59              -10.74    -10.74    -8.77         -8.77         -9.05          -9.05          -13.50         -13.50
+59.5            -10.67    -10.67    -8.62         -8.62         -8.94          -8.94          -13.69         -13.69
+60              -10.56    -10.56    -8.44         -8.44         -8.79          -8.79          -13.80         -13.80
+60.5            -10.40    -10.40    -8.24         -8.24         -8.63          -8.63          -13.82         -13.83
+61              -10.20    -10.20    -8.02         -8.02         -8.44          -8.44          -13.76         -13.76
+61.5            -9.98     -9.98     -7.80         -7.80         -8.24          -8.24          -13.60         -13.60
+62              -9.73     -9.73     -7.57         -7.57         -8.02          -8.02          -13.37         -13.37
+62.5            -9.47     -9.47     -7.34         -7.34         -7.80          -7.80          -13.08         -13.08
+63              -9.19     -9.19     -7.10         -7.10         -7.57          -7.57          -12.75         -12.75
+63.5            -8.90     -8.90     -6.86         -6.86         -7.33          -7.33          -12.38         -12.38
+64              -8.61     -8.61     -6.63         -6.63         -7.10          -7.10          -11.99         -11.99
+64.5            -8.32     -8.32     -6.40         -6.40         -6.86          -6.86          -11.59         -11.59
+65              -8.03     -8.03     -6.17         -6.17         -6.63          -6.63          -11.18         -11.18
+65.5            -7.75     -7.75     -5.95         -5.95         -6.40          -6.40          -10.78         -10.78
+66              -7.47     -7.47     -5.74         -5.74         -6.18          -6.18          -10.38         -10.38
 ==============  ========  ========  ============  ============  =============  =============  =============  =============

@@ -5,8 +5,8 @@ notary-feed is a 58 GHz LO distribution macro on IHP SG13G2. It takes a VCO's di
 carrier, isolates the VCO behind a cascode input buffer, splits each polarity in a lumped-element
 Wilkinson splitter and drives two matched differential copies into the I and Q mixers. A
 capacitive coupler on the input buffer's output feeds a single-ended tap buffer for the PLL
-divider. One bias mirror sets every stage's current from a 0.5 mA reference. The macro contains
-no logic.
+divider. One bias mirror sets every stage's current from a 0.5 mA reference through rppd
+ballasts alone. The macro carries its own supply decoupling and contains no logic.
 
 .. code-block:: text
 
@@ -23,10 +23,11 @@ no logic.
                         +--||--load  isonet n
      iref -->[ bias ]--> vb lines to every stage, vcas to every cascode base
 
-The core (both output buffers, both isolation networks and the bias mirror) is drawn and
-extracted. The input buffer, the splitters and the tap buffer are never drawn and are simulated
-from their schematics with estimated wire loads. Coils are lumped models with a Q of 15 at 60 GHz
-outside the core.
+The core (both output buffers, both isolation networks, the bias mirror and the decoupling beside
+the buffers) is drawn and extracted. The input buffer, the splitters and the tap buffer are never
+drawn and are simulated from their schematics with estimated wire loads. Coils are lumped models
+with a Q of 15 at 60 GHz outside the core, and each drawn line from a coil port to its row is in
+every simulation as an inductance estimated from its length and width.
 
 Ports
 -----
@@ -39,7 +40,7 @@ i_p, i_n    output     I-path copy, DC-blocked, for 50 ohm a side with 20 fF
 q_p, q_n    output     Q-path copy, same load
 tap         output     PLL divider tap, DC-blocked, for 50 ohm with 20 fF
 iref        input      0.5 mA reference current; the pin rises to 2.2 V at most
-vcc         supply     1.71 to 1.89 V
+vcc         supply     1.71 to 1.89 V through a bond wire of 0.5 nH and 0.2 ohm or less
 vss         ground
 ==========  =========  =============================================================
 
@@ -55,6 +56,7 @@ Carrier                56.5 to 60 GHz, -5 to -1 dBm from 50 ohm a side
 Output load            50 ohm a side in parallel with 20 fF (mixer input)
 Tap load               50 ohm in parallel with 20 fF (divider input)
 Reference              0.5 mA into iref from a source with 2.2 V of compliance
+Supply lead            0.5 nH and 0.2 ohm of bond wire, as simulated
 =====================  ======================================================
 
 The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -20 C), both with
@@ -66,19 +68,26 @@ Figures
 .. include:: figures.rst
 
 Every figure of this table comes from one ``signoff run signoff/notary_feed.toml``, the one that
-``.ci/run`` made on a clean clone of commit f2b35f1, with the carrier at 58 GHz and -3 dBm unless
+``.ci/run`` made on a clean clone of commit 56f2544, with the carrier at 58 GHz and -3 dBm unless
 the row says otherwise. Min, Typ and Max are the least figure, the tt figure and the greatest
 figure over the four corners. The amplitude and phase rows give the mean of 30 fixed-seed
 mismatch samples at tt as Typ, and that mean less and plus 3 sigma as Min and Max, untrimmed.
 "extracted core" means the core from its extracted layout with inbuf, wilk and tapbuf from their
-schematics. The flatness row is the Verilog-A model's, and model_agreement is the model minus the
-transistors. ``make figures`` writes the table from that run's values.
+schematics, every drawn feed line's inductance estimate in series with its coil and vcc fed
+through the bond wire. The flatness row is the Verilog-A model's, and model_agreement is the
+model minus the transistors. ``make figures`` writes the table from that run's values.
 
-Every binding row is met at every corner. The amplitude and phase rows hold with 0.04 dB and
-0.07 deg of margin. The isolation row is met, but its stretch limit of -20 dB is missed by
-0.3 dB at ss_hot, and the flatness row, a stretch row of the model, reads 2.37 dB against 1.5 dB.
-The drawn core alone (``signoff run signoff/core.toml``) gives -5.50 dBm at ss_hot against its
--7 dBm floor, with both copies driven at the splitter ports with -6.6 dBm each from 50 ohm.
+Every binding row is met at every corner. The phase row reads 1.75 deg on the sign-off's draw
+of 30 samples, and 2.08 and 2.18 deg on two more draws (doc/draws.rst), so its margin on a fresh
+draw is not assured. low_drive_output and low_drive_tap hold the copies and the tap with -5 dBm
+in. With every feed-line estimate doubled the weaker copy reads -4.66 dBm and the return loss
+-4.80 dB at ss_hot, both under their limits. The isolation row is met, but its stretch limit of
+-20 dB is missed at ss_hot and ss_cold, and the flatness row, a stretch row of the model, reads
+2.64 dB against 1.5 dB. The drawn core alone (``signoff run signoff/core.toml``) gives
+-4.82 dBm at ss_hot against its -7 dBm floor, with both copies driven at the splitter ports with
+-6.6 dBm each from 50 ohm. At the seven crossed corners of signoff/crossed.toml the weaker copy
+reads -3.76 dBm at worst (rppd at its best case against the rest slow, hot) and the tap
+-7.46 dBm.
 
 Curves
 ------
@@ -90,40 +99,41 @@ corner on the extracted core.
 
    Output power of the weaker copy against carrier frequency, -3 dBm in.
 
-Power falls slowly with frequency at every corner, by 0.31 dB across the band at tt and 0.51 dB
-at ss_hot, where it stays 0.42 dB above the -4 dBm floor at 60 GHz.
+Power falls slowly with frequency, from 56 to 60 GHz by 0.39 dB at tt and 0.87 dB at ss_hot,
+where it stays 1.71 dB above the -4 dBm floor at 60 GHz. At ff_cold it is flat within 0.05 dB.
 
 .. figure:: pout_pin.png
 
    Output power of the copies and the tap against input power at 58 GHz, tt and ss_hot.
 
-The input buffer compresses on purpose, so the copies rise 1.6 dB at tt while the input rises
-4 dB from -5 to -1 dBm. The tap at ss_hot falls below its -10 dBm floor from -7 dBm in and lower.
+The input buffer compresses on purpose, so the copies rise 1.31 dB at tt while the input rises
+4 dB from -5 to -1 dBm. The tap at ss_hot falls below its -10 dBm floor from -9 dBm in and
+lower, outside the specified drive range.
 
 .. figure:: return_loss.png
 
    Differential output return loss of each copy, the chip alone.
 
-Return loss is best between 60 and 65 GHz and worst at the band's lower edge, -7.79 dB at
-ss_cold.
+Return loss is best near 58 GHz at tt and falls toward the band's upper edge at the slow
+corners, to -8.44 dB at 60 GHz at ss_hot.
 
 .. figure:: core_layout.png
 
-   The drawn core, 570 by 200 um.
+   The drawn core, 674.7 by 128.4 um.
 
 Drift under drive
 -----------------
 
 A unit's thermal time constant is about 5 ns, while the sign-off transient lasts 1 ns.
 ``make drift`` (doc/drift.rst) runs the tran bench to 10 ns at tt on the extracted core: both
-copies fall 0.048 dB and the tap 0.061 dB from 1 to 10 ns, and the supply current falls 0.23 %.
+copies fall 0.053 dB and the tap 0.074 dB from 1 to 10 ns, and the supply current falls 0.71 %.
 
 Model
 -----
 
 model/notary_feed.va is a Verilog-A model of the whole macro for a user's deck (doc/model.rst), and
 model/cards.spice holds its fits at the four corners (doc/model_fit.rst). In the same run as the
-table, the model reads 0.06 to 0.16 dB above the extracted transistors at 58 GHz and -3 dBm
-(row model_agreement), and its tap 0.11 dB below to 0.09 dB above. The model is fitted for the
-specified input range. Its power falls 0.44 dB across the band at tt against 0.31 dB on
-transistors, so its flatness figure is slightly pessimistic.
+table, the model reads 0.10 to 0.21 dB above the extracted transistors at 58 GHz and -3 dBm
+(row model_agreement), and in the runs of ``make cards`` its tap reads 0.03 dB below to 0.06 dB
+above. The model is fitted for the
+specified input range.

@@ -16,11 +16,11 @@ mean over those cycles.
 ========  ===========  ===========  ========  ===============
 Time, ns  I copy, dBm  Q copy, dBm  Tap, dBm  vcc current, mA
 ========  ===========  ===========  ========  ===============
-1         -0.450       -0.449       -3.911    54.649
-2         -0.468       -0.468       -3.937    54.604
-5         -0.494       -0.494       -3.967    54.528
-10        -0.497       -0.497       -3.971    54.523
+1         1.815        1.814        -1.465    54.598
+2         1.790        1.790        -1.498    54.367
+5         1.755        1.755        -1.539    54.183
+10        1.762        1.761        -1.539    54.209
 ========  ===========  ===========  ========  ===============
 
-From 1 to 10 ns the I copy changes by -0.048 dB, the Q copy by -0.048 dB
-and the tap by -0.061 dB, and the vcc current changes by -0.23 %.
+From 1 to 10 ns the I copy changes by -0.053 dB, the Q copy by -0.053 dB
+and the tap by -0.074 dB, and the vcc current changes by -0.71 %.

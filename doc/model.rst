@@ -82,7 +82,8 @@ Limits of the model
 -------------------
 
 The resonance comes from small-signal responses. Placed ahead of the input buffer's compression it
-loses 0.44 dB across the band at tt and -3 dBm against 0.31 dB on transistors (doc/curves.rst),
-so the model's flatness figure is slightly pessimistic. Outside the specified input range the
+lost 0.44 dB across the band at tt and -3 dBm against 0.31 dB on transistors on the design of
+commit f2b35f1, so the model's flatness figure is slightly pessimistic. That comparison was not
+repeated on the present design. Outside the specified input range the
 fitted curves are not held to the transistors. The tap shares the input's resonance and has none
 of its own. The supply current does not follow the drive level.

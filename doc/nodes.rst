@@ -8,27 +8,27 @@ schematics of the undrawn cells.
 ======================================  ============  =====================  ===============
 Node                                    Im(Z)=0, GHz  abs(Z) at 58 GHz, ohm  Y at 58 GHz, mS
 ======================================  ============  =====================  ===============
-inbuf collector, 181 pH                 47.7          25.1                   35.8 + j17.36
-inbuf collector, 95 pH                  55.6          27.1                   36.8 + j3.68
-outbuf mid node, differential, no coil  none          21.3                   45.9 + j10.26
+inbuf collector, 181 pH                 49.8          36.2                   23.9 + j13.76
+inbuf collector, 95 pH                  58.0          40.0                   25.0 + j0.06
+outbuf mid node, differential, no coil  none          24.0                   40.9 + j7.49
 ======================================  ============  =====================  ===============
 
-With 95 pH at the inbuf collectors, sparam reads iso_db = -12.1 dB at ff_cold.
+With 95 pH at the inbuf collectors, sparam reads iso_db = -12.8 dB at ff_cold.
 
 Carrier levels at tt with -3 dBm in, from the tran deck with the inner nodes saved:
 
 =======================  ================  ====
 Node, positive side      Carrier, mV peak  Vt
 =======================  ================  ====
-carrier pin in_p         146               5.7
-input buffer base        154               6.0
-input buffer output o_p  173               6.7
-splitter output a_p      235               9.1
-output buffer base       43                1.6
-output buffer mid node   81                3.1
-output buffer collector  221               8.6
-output i_p               212               8.2
-tap buffer base          69                2.7
-tap buffer collector     421               16.3
-output tap               202               7.8
+carrier pin in_p         146               5.6
+input buffer base        151               5.8
+input buffer output o_p  287               11.1
+splitter output a_p      259               10.0
+output buffer base       55                2.1
+output buffer mid node   113               4.4
+output buffer collector  378               14.6
+output i_p               277               10.7
+tap buffer base          127               4.9
+tap buffer collector     356               13.8
+output tap               267               10.3
 =======================  ================  ====
