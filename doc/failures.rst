@@ -142,7 +142,10 @@ Phase mismatch aim of 1.6 deg not reached, open
    power raised the CE term in proportion (attempts above). The design reads 1.75 deg on the
    sign-off draw but 2.08 and 2.18 deg on two more draws of 30 (``make draws``, doc/draws.rst),
    so the phase row is met on the sign-off draw without the margin that fresh draws need. It
-   stands in signoff/pending.
+   stands in signoff/pending. Eight and ten cascode units a side with a smaller load coil, the
+   next step for the mid node, could not be tried on the drawn core: the redrawn script places
+   its feed bars for five cascode units, and with more the base and mid ports short to the
+   substrate (design run).
 
 Isolation fault that the redrawn core could not draw
    The planted isonet fault typed the isolation resistor ten times too wide. In the redrawn
