@@ -73,8 +73,8 @@ def tran(folder):
         return np.interp(grid, time, vector(vectors, name))
 
     # a ce unit's share of its buffer's tail current, at the operating point and driven
-    tails = [np.abs(vector(vectors, name)) for name in TAILS]
-    unit = [float(np.mean([tail[0] for tail in tails])), float(np.mean([np.mean(on_grid(name)) for name in TAILS]))]
+    quiescent = np.mean([abs(vector(vectors, name)[0]) for name in TAILS])
+    driven = np.mean([abs(np.mean(on_grid(name))) for name in TAILS])
 
     pin_volts = on_grid("v(iref)")
     power = np.mean(pin_volts * on_grid("i(viref)")) - np.mean(on_grid("v(vcc)") * on_grid("i(vvcc)"))
@@ -86,8 +86,8 @@ def tran(folder):
         "tap_dbm": tap_dbm,
         "supply_mw": power * 1e3,
         "iref_v": float(pin_volts.max()),
-        "ce_unit_ma": unit[0] / CE_UNITS_PER_BUFFER * 1e3,
-        "ce_unit_driven_ma": abs(unit[1]) / CE_UNITS_PER_BUFFER * 1e3,
+        "ce_unit_ma": float(quiescent) / CE_UNITS_PER_BUFFER * 1e3,
+        "ce_unit_driven_ma": float(driven) / CE_UNITS_PER_BUFFER * 1e3,
         "vcas_v": float(np.mean(on_grid(VCAS))),
         "margin_db": figures.margin(copies, tap_dbm, phase, carrier_first),
     }
