@@ -7,48 +7,53 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
-PYTHON_EXE ?= python3
 
-all: netlists build/layout/core.gds build/model/notary_feed.osdi build/python.stamp
-	signoff sim signoff/notary_feed.toml tran --corner tt
+# every python step, the sign-off's post and command scripts too, runs from the project's own
+# environment, because debian's python3 takes no pip install
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-test: netlists build/layout/core.gds build/model/notary_feed.osdi build/python.stamp
+# the whole circuit at tt, nominal; the mismatch samples run in make test and make draws
+all: netlists build/layout/core.gds build/model/notary_feed.osdi $(VENV)/stamp
+	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
+
+test: netlists build/layout/core.gds build/model/notary_feed.osdi $(VENV)/stamp
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # mismatch budget at tt, outside CI: about forty whole-circuit runs, JOBS at a time
-budget: netlists build/layout/core.gds build/python.stamp
+budget: netlists build/layout/core.gds $(VENV)/stamp
 	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
 	python3 -m notaryfeed.budget build/signoff/notary_feed.sim.tran doc/budget.rst --jobs $(JOBS)
 
 # recorded design attempts, outside CI: each is the design with the sed edits of its folder
-attempts: netlists build/python.stamp
+attempts: netlists $(VENV)/stamp
 	python3 benches/attempts/run.py doc/attempts.rst --jobs $(JOBS)
 
 # the mismatch rows on the sign-off's draw and two more seeds at tt, outside CI
-draws: netlists build/layout/core.gds build/python.stamp
+draws: netlists build/layout/core.gds $(VENV)/stamp
 	python3 benches/draws.py doc/draws.rst $(JOBS)
 
 # ac readings of the inbuf collector and the outbuf mid node, and the stage levels, at tt, outside CI
-nodes: netlists build/layout/core.gds build/python.stamp
+nodes: netlists build/layout/core.gds $(VENV)/stamp
 	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
 	python3 benches/nodes.py doc/nodes.rst
 
 # the short benches once at crossed corners, outside CI
-crossed: netlists build/layout/core.gds build/python.stamp
+crossed: netlists build/layout/core.gds $(VENV)/stamp
 	python3 benches/crossed.py doc/crossed.rst
 
 # the tran bench run to 10 ns at tt, to read the drift as the units heat under drive, outside CI
-drift: netlists build/layout/core.gds build/python.stamp
+drift: netlists build/layout/core.gds $(VENV)/stamp
 	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
 	python3 benches/drift.py doc/drift.rst
 
 # datasheet curves of output power and return loss at the four corners, outside CI: variant decks
 # in the tran and sparam run folders, three ngspice runs at a time
 # signoff sim clears a bench's whole run folder, so each bench takes its four corners in one call
-curves: netlists build/layout/core.gds build/python.stamp
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+curves: netlists build/layout/core.gds $(VENV)/stamp
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	# signoff sim exits 1 on a row it prints as missed, such as supply power away from tt; curves.py
 	# reads every run folder and fails on a missing one
 	-signoff sim signoff/notary_feed.toml tran --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1
@@ -63,11 +68,11 @@ build/model/notary_feed.osdi: model/notary_feed.va
 	openvaf $< -o $@
 
 # the datasheet's table of figures, from the values of the last make test
-figures:
+figures: $(VENV)/stamp
 	python3 -m notaryfeed.datasheet build/signoff/notary_feed/spec/values.csv doc/figures.rst
 
 # model cards of the four corners from the model bench, outside CI
-cards: netlists build/layout/core.gds build/python.stamp
+cards: netlists build/layout/core.gds $(VENV)/stamp
 	signoff sim signoff/notary_feed.toml model --corner tt,ss_hot,ss_cold,ff_cold
 	python3 -m notaryfeed.cards build/signoff/notary_feed.sim.model/spec/model model/cards.spice doc/model_fit.rst
 
@@ -79,12 +84,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/coil.sym
 	sed -i '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# the layout steps take the klayout module from PYTHON_EXE, or else from a pip install
-build/python.stamp:
+# a machine without python3-venv gets it from apt first
+$(VENV)/stamp:
 	@mkdir -p build
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
-	$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || \
-	  python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore klayout
+	python3 -m venv $(VENV) || { apt-get update -qq && apt-get install -y -qq python3-venv && python3 -m venv $(VENV); }
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # core is one drawn cell: its own level plus the leaf cells below it, without the wire-load
@@ -99,15 +103,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/core.gds doc/core_layout.png
 
-build/layout/core.gds build/layout/lines.spice &: layout/core.tcl layout/extblock.py build/python.stamp
+build/layout/core.gds build/layout/lines.spice &: layout/core.tcl layout/extblock.py $(VENV)/stamp
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/core.gds build/layout/lines.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl </dev/null
 	@for file in core.gds lines.spice; do \
 	  test -s build/layout/$$file || { echo "magic wrote no build/layout/$$file"; exit 1; }; done
-	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
+	python3 layout/extblock.py build/layout/core.gds
 
 doc/core_layout.png: build/layout/core.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+	python3 layout/picture.py $< $@
 
 .PHONY: all test budget attempts draws nodes crossed drift curves cards model figures netlists layout
