@@ -35,6 +35,14 @@ attempts: netlists $(VENV)/stamp
 draws: netlists build/layout/core.gds $(VENV)/stamp
 	python3 benches/draws.py doc/draws.rst $(JOBS)
 
+# the output buffers' input match swept at ss_hot on redrawn copies of the core, outside CI
+match: netlists build/layout/core.gds $(VENV)/stamp
+	python3 benches/match.py doc/match.rst $(JOBS)
+
+# the cascode base inductance swept to 200 ph at the four corners, outside CI
+lbase: netlists build/layout/core.gds $(VENV)/stamp
+	python3 benches/lbase.py doc/lbase.rst
+
 # ac readings of the inbuf collector and the outbuf mid node, and the stage levels, at tt, outside CI
 nodes: netlists build/layout/core.gds $(VENV)/stamp
 	signoff sim signoff/notary_feed.toml tran --corner tt --samples 0
@@ -114,4 +122,4 @@ build/layout/core.gds build/layout/lines.spice &: layout/core.tcl layout/extbloc
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
-.PHONY: all test budget attempts draws nodes crossed drift curves cards model figures netlists layout
+.PHONY: all test budget attempts draws match lbase nodes crossed drift curves cards model figures netlists layout

@@ -1,11 +1,11 @@
 # output buffer, per side of each copy
-set ce_units 16
+set ce_units 13
 set cascode_units 5
-set ballast {rppd 1.5 1.58}
+set ballast {rppd 1.5 1.16}
 set bypass_cap 9
 set vcas_cap 20
 set termination {rppd 34 0.515}
-set match_cap 7
+set match_cap 8
 set load {rppd 6 2.0}
 set block_cap 8
 
@@ -422,9 +422,11 @@ proc half {name names} {
     lassign $trunk(match) x1 x2
     rect metal6 $x1 [expr {[lindex $band(base) 1] + 2.0}] $x2 $v0
 
-    # tail of both halves joined across the axis under the bypass caps
-    rect metal4 [expr {$x_c - 1.5}] 0 [expr {$x_c + 1.5}] [lindex $band(tail) 1]
-    via 4 5 [expr {$x_c - 1.5}] [lindex $band(tail) 0] [expr {$x_c + 1.5}] [lindex $band(tail) 1]
+    # tail of both halves joined across the axis under the bypass caps, between two units where
+    # the row's count is odd, because the centre unit's emitter stack sits on x_c
+    set x_join [expr {$x_c + ($::ce_units % 2) * $::ce_pitch / 2.0}]
+    rect metal4 [expr {$x_join - 1.5}] 0 [expr {$x_join + 1.5}] [lindex $band(tail) 1]
+    via 4 5 [expr {$x_join - 1.5}] [lindex $band(tail) 0] [expr {$x_join + 1.5}] [lindex $band(tail) 1]
 
     # guard rings of the ballast row to vss through the termination's ring
     set ring_y0 [expr {$lv(ballast) - 0.3}]
@@ -809,9 +811,11 @@ proc band {a b fy} {
     rect metal6 -7.5 [expr {$Y - 11.5}] -3.5 $Y
     set half_match [expr {$match_cap / 2.0 + 0.6}]
     set y_match [expr {$Y - 2.0 - $half_match}]
+    # the plate's edge 1.7 um from the port's strip, clear of the TopMetal1 notch rule (TM1.b)
+    set x_match [expr {9.0 + $match_cap / 2.0}]
     foreach {fx port} [list 1 $a -1 $b] {
         frame 0 0 $fx $fy
-        place [mim $match_cap] cm$port 12.5 $y_match
+        place [mim $match_cap] cm$port $x_match $y_match
         rect metal6 7.0 [expr {$y_match - 1.5}] 11.0 [expr {$y_match + 1.5}]
         rect metal5 12.5 [expr {$y_match - 1.5}] 31.5 [expr {$y_match + 1.5}]
     }

@@ -12,7 +12,7 @@ COPIES = {"i": ("v(i_p)", "v(i_n)"), "q": ("v(q_p)", "v(q_n)")}
 PINS = ("v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(tap)")
 TAILS = ("i(l.xdut.xfeed.xbuffers.lline_t_i)", "i(l.xdut.xfeed.xbuffers.lline_t_q)")
 VCAS = "v(xdut.xfeed.vcas)"
-CE_UNITS_PER_BUFFER = 32
+CE_UNITS_PER_BUFFER = 26
 
 
 def lookup(vectors, name):

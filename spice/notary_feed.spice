@@ -29,22 +29,23 @@ xcore a_p a_n b_p b_n ib_p ib_n im_p im_n ic_p ic_n i_p i_n itail
 + qb_p qb_n qm_p qm_n qc_p qc_n q_p q_n qtail iref gate vb_in vb_tap vcas vcc vss core
 
 * each coil is sized with its drawn feed line in series (build/layout/lines.spice)
-* match: 36 ph and the 32 ph line tune the base node for the most gain at ss_hot
+* match: 22 ph with the 30 ph line and the 8 um shunt gives about the most gain at ss_hot and
+* holds the copies over -4 dbm there with the lines doubled (make match)
 * mid: the node is set by the cascode inputs (make nodes), and the coil with its lines cancels
 * about a quarter of its susceptance; a coil that resonates it raised the cascode units' phase
 * term about threefold in a budget run
 * load: 50 ph and the 28.5 ph line, against the collector's 68 ff, 100 ohm shunt and 100 ff dc
 * block, give return loss below -8 db at every corner with the cascode units' phase term near
 * its null
-* tail: the 51 ph line already carries most of the common-mode inductance that 40 ph gave
-xmatch_ip a_p lb_ip coil l=36p
-xmatch_in a_n lb_in coil l=36p
+* tail: the 49 ph line already carries most of the common-mode inductance that 40 ph gave
+xmatch_ip a_p lb_ip coil l=22p
+xmatch_in a_n lb_in coil l=22p
 xmid_i lm_ip lm_in coil l=0.925n
 xload_ip lc_ip vcc coil l=50p
 xload_in lc_in vcc coil l=50p
 xtail_i lt_i vss coil l=10p
-xmatch_qp b_p lb_qp coil l=36p
-xmatch_qn b_n lb_qn coil l=36p
+xmatch_qp b_p lb_qp coil l=22p
+xmatch_qn b_n lb_qn coil l=22p
 xmid_q lm_qp lm_qn coil l=0.925n
 xload_qp lc_qp vcc coil l=50p
 xload_qn lc_qn vcc coil l=50p

@@ -27,8 +27,8 @@ def test_pin_voltage_is_the_highest_over_the_measured_cycles(case):
 
 def test_unit_current_and_vcas(case):
     result = post.tran(case("post", "tran_known"))
-    assert result["ce_unit_ma"] == pytest.approx(0.5, abs=1e-6)
-    assert result["ce_unit_driven_ma"] == pytest.approx((16.0 - 1.2) / 32, abs=1e-6)
+    assert result["ce_unit_ma"] == pytest.approx(16.0 / 26, abs=1e-6)
+    assert result["ce_unit_driven_ma"] == pytest.approx((16.0 - 1.2) / 26, abs=1e-6)
     assert result["vcas_v"] == pytest.approx(1.78, abs=1e-6)
 
 

@@ -20,14 +20,14 @@ C {iopin.sym} -200 -320 0 1 {name=p13 lab=vcas}
 C {iopin.sym} -200 -560 0 1 {name=p14 lab=vcc}
 C {iopin.sym} -200 980 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} -60 160 0 0 {name=l1 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -60 0 0 0 {name=Cmatch_p w=7e-6 l=7e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -60 0 0 0 {name=Cmatch_p w=8e-6 l=8e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=Rterm_p w=34e-6 l=0.515e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -50 0 0 {name=l2 lab=vb}
 C {capa.sym} 420 -60 0 0 {name=Cwire_b_p value=3f}
-C {sg13g2_pr/npn13G2.sym} 740 -160 0 0 {name=Qamp_p[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 740 -160 0 0 {name=Qamp_p[12:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 810 -160 0 1 {name=l3 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 -40 0 0 {name=Rballast_p[15:0] w=1.5e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 760 -100 0 0 {name=l4 lab=e_p[15:0]}
+C {sg13g2_pr/rppd.sym} 760 -40 0 0 {name=Rballast_p[12:0] w=1.5e-6 l=1.16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 760 -100 0 0 {name=l4 lab=e_p[12:0]}
 C {lab_pin.sym} 760 20 0 0 {name=l5 lab=tail}
 C {sg13g2_pr/npn13G2.sym} 740 -320 0 0 {name=Qcas_p[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 810 -320 0 1 {name=l6 lab=vss}
@@ -43,14 +43,14 @@ C {capa.sym} 1480 -480 0 0 {name=Cwire_out_p value=2f}
 C {lab_pin.sym} 1480 -430 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} -140 260 0 0 {name=l11 lab=vcc}
 C {lab_pin.sym} 480 500 0 0 {name=l12 lab=vcas}
-C {sg13g2_pr/cap_cmim.sym} -60 820 0 0 {name=Cmatch_n w=7e-6 l=7e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -60 820 0 0 {name=Cmatch_n w=8e-6 l=8e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 200 720 0 0 {name=Rterm_n w=34e-6 l=0.515e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 770 0 0 {name=l13 lab=vb}
 C {capa.sym} 420 760 0 0 {name=Cwire_b_n value=3f}
-C {sg13g2_pr/npn13G2.sym} 740 660 0 0 {name=Qamp_n[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 740 660 0 0 {name=Qamp_n[12:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 810 660 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} 760 780 0 0 {name=Rballast_n[15:0] w=1.5e-6 l=1.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 760 720 0 0 {name=l15 lab=e_n[15:0]}
+C {sg13g2_pr/rppd.sym} 760 780 0 0 {name=Rballast_n[12:0] w=1.5e-6 l=1.16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 760 720 0 0 {name=l15 lab=e_n[12:0]}
 C {capa.sym} 1000 920 0 0 {name=Cwire_tail value=5f}
 C {sg13g2_pr/npn13G2.sym} 740 500 0 0 {name=Qcas_n[4:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 810 500 0 1 {name=l16 lab=vss}
@@ -64,8 +64,8 @@ C {lab_pin.sym} 1150 530 0 0 {name=l19 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 350 0 0 {name=Cblock_n w=8e-6 l=8e-6 model=cap_cmim m=1 spiceprefix=X}
 C {capa.sym} 1480 340 0 0 {name=Cwire_out_n value=2f}
 C {lab_pin.sym} 1480 390 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1060 -40 0 0 {name=Cbypass[15:0] w=9e-6 l=9e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 20 0 0 {name=l21 lab=e_n[15:0]}
+C {sg13g2_pr/cap_cmim.sym} 1060 -40 0 0 {name=Cbypass[12:0] w=9e-6 l=9e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 20 0 0 {name=l21 lab=e_n[12:0]}
 N -200 -560 760 -560 {}
 N -200 -320 720 -320 {}
 N -60 160 420 160 {}
@@ -136,18 +136,19 @@ N 1480 370 1480 390 {}
 N 760 -100 1060 -100 {bus=true}
 N 1060 -100 1060 -70 {bus=true}
 N 1060 -10 1060 20 {bus=true}
-T {input match shunt with
-the 80 pH series coil} -45 40 0 0 0.2 0.2 {}
+T {input match shunt with the
+22 pH coil and its 30 pH line} -45 40 0 0 0.2 0.2 {}
 T {the match coil from in_p
 to b_p is outside the cell} -185 -120 0 0 0.2 0.2 {}
 T {base termination 6 ohm, keeps
 the ce units' input capacitance
 off the phase} 215 -45 0 0 0.2 0.2 {}
 T {wire estimate} 435 -35 0 0 0.2 0.2 {}
-T {ce unit, sixteen a side near 0.49 mA,
-so the area draw averages out of the gain} 860 -166 0 0 0.2 0.2 {}
-T {ballast 320 ohm,
-about 157 mV at 0.49 mA} 775 5 0 0 0.2 0.2 {}
+T {ce unit, thirteen a side near 0.6 mA, the
+count that balances phase against amplitude
+mismatch at this side current (make draws)} 860 -166 0 0 0.2 0.2 {}
+T {ballast 246 ohm,
+about 148 mV at 0.6 mA} 775 5 0 0 0.2 0.2 {}
 T {cascode unit, five a side near 1.6 mA,
 with the mid coil and the load tuning
 their phase term is near its null} 860 -326 0 0 0.2 0.2 {}
@@ -162,18 +163,19 @@ T {dc block to the mixer,
 about 100 fF, the series arm
 of the output match} 1160 -470 0 0 0.2 0.2 {}
 T {wire estimate} 1495 -460 0 0 0.2 0.2 {}
-T {input match shunt with
-the 80 pH series coil} -45 860 0 0 0.2 0.2 {}
+T {input match shunt with the
+22 pH coil and its 30 pH line} -45 860 0 0 0.2 0.2 {}
 T {the match coil from in_n
 to b_n is outside the cell} -185 700 0 0 0.2 0.2 {}
 T {base termination 6 ohm, keeps
 the ce units' input capacitance
 off the phase} 215 775 0 0 0.2 0.2 {}
 T {wire estimate} 435 785 0 0 0.2 0.2 {}
-T {ce unit, sixteen a side near 0.49 mA,
-so the area draw averages out of the gain} 860 654 0 0 0.2 0.2 {}
-T {ballast 320 ohm,
-about 157 mV at 0.49 mA} 775 825 0 0 0.2 0.2 {}
+T {ce unit, thirteen a side near 0.6 mA, the
+count that balances phase against amplitude
+mismatch at this side current (make draws)} 860 654 0 0 0.2 0.2 {}
+T {ballast 246 ohm,
+about 148 mV at 0.6 mA} 775 825 0 0 0.2 0.2 {}
 T {wire estimate} 1015 945 0 0 0.2 0.2 {}
 T {cascode unit, five a side near 1.6 mA,
 with the mid coil and the load tuning
