@@ -28,16 +28,16 @@ tapbuf, at tt (1.8 V, 27 C). ``make budget`` writes this page.
 =========================  =====  ============  ===========  ===============  ===========
 Class                      Count  dB a sigma    deg a sigma  Amplitude share  Phase share
 =========================  =====  ============  ===========  ===============  ===========
-CE unit                    64     0.0072        0.072        68.2 %           91.1 %
-cascode unit               20     0.0065        0.035        17.2 %           6.6 %
-collector shunt rppd       4      0.0099        0.011        8.0 %            0.1 %
-base termination rppd      4      0.0058        0.023        2.7 %            0.6 %
-emitter ballast rppd       64     0.0017        0.000        3.8 %            0.0 %
-emitter bypass cmim        32     0.0000        0.000        0.0 %            0.0 %
+CE unit                    52     0.0117        0.070        88.2 %           95.6 %
+cascode unit               20     0.0032        0.016        2.5 %            2.0 %
+collector shunt rppd       4      0.0098        0.008        4.7 %            0.1 %
+base termination rppd      4      0.0052        0.019        1.3 %            0.5 %
+emitter ballast rppd       52     0.0022        0.000        3.2 %            0.0 %
+emitter bypass cmim        26     0.0000        0.000        0.0 %            0.0 %
 vcas decoupling cmim       20     0.0000        0.000        0.0 %            0.0 %
-input match cmim           4      0.0010        0.037        0.1 %            1.5 %
-output block cmim          4      0.0002        0.010        0.0 %            0.1 %
+input match cmim           4      0.0011        0.033        0.1 %            1.6 %
+output block cmim          4      0.0002        0.011        0.0 %            0.2 %
 isolation rppd             2      0.0000        0.000        0.0 %            0.0 %
 isolation cmim             2      0.0000        0.000        0.0 %            0.0 %
-Predicted sigma (3 sigma)         0.070 (0.21)  0.60 (1.81)
+Predicted sigma (3 sigma)         0.090 (0.27)  0.51 (1.54)
 =========================  =====  ============  ===========  ===============  ===========
