@@ -5,7 +5,9 @@ import sys
 
 from . import post
 
-WIRE_PH = (30, 60, 100, 200)
+# the sign-off holds the estimate and the layout limit; make lbase sweeps on to the cascodes' own
+# oscillation through LBASE_PH
+WIRE_PH = (30, 60)
 ESTIMATE_PH = 30
 QUIET_DBM = -40.0
 NPN = re.compile(r"npn13g2\b", re.IGNORECASE)
@@ -39,7 +41,7 @@ def add_base_inductance(text):
     return "\n".join(lines) + "\n", count
 
 
-def deck(header, netlist, root):
+def deck(header, netlist, root, wire_ph):
     """The quiet bench's circuit, with the cells from netlist and a sweep of the wire inductance."""
     with open(os.path.join(root, "benches", "quiet.sp")) as handle:
         quiet = handle.read().splitlines()
@@ -49,7 +51,7 @@ def deck(header, netlist, root):
             line = f".include {os.path.join(root, line.split()[1])}"
         circuit.append(line)
     runs = []
-    for picohenry in WIRE_PH:
+    for picohenry in wire_ph:
         runs += [
             f"alterparam lwire={picohenry}p",
             "reset",
@@ -71,9 +73,18 @@ def deck(header, netlist, root):
     ])
 
 
+def wire_values():
+    text = os.environ.get("LBASE_PH")
+    values = tuple(int(value) for value in text.split(",")) if text else WIRE_PH
+    if ESTIMATE_PH not in values or list(values) != sorted(values):
+        raise ValueError(f"LBASE_PH {text} must rise and hold {ESTIMATE_PH}")
+    return values
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     root = os.getcwd()
+    wire_ph = wire_values()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         text, count = add_base_inductance(handle.read())
     netlist = os.path.join(folder, "lbase_cells.spice")
@@ -81,20 +92,20 @@ def main():
         handle.write(text)
     deck_path = os.path.join(folder, "lbase.sp")
     with open(deck_path, "w") as handle:
-        handle.write(deck(os.environ["SIGNOFF_HEADER"], netlist, root))
+        handle.write(deck(os.environ["SIGNOFF_HEADER"], netlist, root, wire_ph))
     with open(os.path.join(folder, "lbase.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         print(f"ngspice failed, see {folder}/lbase.log", file=sys.stderr)
         return 1
 
-    idle = {picohenry: post.quiet(folder, f"quiet_{picohenry}.raw")["idle_dbm"] for picohenry in WIRE_PH}
+    idle = {picohenry: post.quiet(folder, f"quiet_{picohenry}.raw")["idle_dbm"] for picohenry in wire_ph}
     print(f"wires = {count}")
     print(f"idle_dbm = {idle[ESTIMATE_PH]:.6g}")
-    for picohenry in WIRE_PH:
+    for picohenry in wire_ph:
         print(f"idle_{picohenry}ph_dbm = {idle[picohenry]:.6g}")
     largest = 0
-    for picohenry in WIRE_PH:
+    for picohenry in wire_ph:
         if idle[picohenry] > QUIET_DBM:
             break
         largest = picohenry

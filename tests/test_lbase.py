@@ -32,3 +32,20 @@ def test_continued_instance_lines_are_read_whole():
     text, count = lbase.add_base_inductance(".subckt cas c vcas e vss\nXQ1 c\n+ vcas e vss npn13G2 Nx=1\n.ends cas\n")
     assert count == 1
     assert "XQ1 c vcas_base1 e vss npn13G2 Nx=1" in text
+
+
+def test_sign_off_holds_the_estimate_and_the_layout_limit(monkeypatch):
+    monkeypatch.delenv("LBASE_PH", raising=False)
+    assert lbase.wire_values() == (30, 60)
+
+
+def test_sweep_from_the_environment(monkeypatch):
+    monkeypatch.setenv("LBASE_PH", "30,60,100,200")
+    assert lbase.wire_values() == (30, 60, 100, 200)
+
+
+@pytest.mark.parametrize("text", ["60,100", "60,30", "30,6O"])
+def test_sweep_without_the_estimate_or_out_of_order_or_garbled_fails(monkeypatch, text):
+    monkeypatch.setenv("LBASE_PH", text)
+    with pytest.raises(ValueError):
+        lbase.wire_values()
