@@ -58,25 +58,38 @@ Run    Circuit                                                      Parameters
 front  inbuf and tapbuf with the core for bias, the splitters       rin, lin, gf, usat, gt,
        replaced by 50 ohm a side (and 25 ohm once), carrier at -9,  tsat, rtap, ctap, ltap, icc,
        -5, -3 and -1 dBm, AC at the input, splitter and tap ports   riref
-split  both splitters with their wires into the core, from 50 ohm   t, iso, splitter impedance
-       at -2 and +2 dBm, AC at the splitter input and a port
-core   the core with its coils, each copy from 50 ohm at -12, -5,   g, ysat, imbalance, phase,
-       -3, -1 and 0 dBm, AC at the splitter ports and the outputs   rout, lout, rev
+split  both splitters with their wires into the core, from 50 ohm   t, iso, splitter impedance,
+       at +2 dBm, AC at the splitter input and a port               a core point
+core   the core with its coils, each copy from 50 ohm at -12, -3    g, ysat, imbalance, phase,
+       and 0 dBm, AC at the splitter ports and the outputs          rout, lout, rev
 =====  ===========================================================  ==========================
 
 The input buffer's output is moved from its 50 ohm test load onto the splitters. Its output
-impedance at -3 dBm comes from its two loads, and the splitters' input impedance at the same
-carrier level from the split run. The compression curves are fitted in dB to the tanh
-fundamental. The input buffer's and the tap's curves pass through the -3 dBm point, and the levels
-of the specified range (-5 to -1 dBm, or the splitter-port levels they give) weigh twenty times
-the others. The resonance is fitted to the product of the small-signal responses of the three runs
-from 52 to 64 GHz, less the model's own output divider.
+impedance at -3 dBm comes from its two loads, and the splitters' input impedance from the split
+run, which hardly moves with the level. The split run drives the core's ports between its -3 and
+0 dBm levels, so the core's curve takes it as a fourth point. The compression curves are fitted
+in dB to the tanh fundamental. The input buffer's and the tap's curves pass through the -3 dBm
+point, and the levels of the specified range (-5 to -1 dBm, or the splitter-port levels they
+give) weigh twenty times the others. The resonance is fitted to the product of the small-signal
+responses of the three runs from 52 to 64 GHz, less the model's own output divider.
 
 The bench then simulates the tran bench's circuit twice at 58 GHz and -3 dBm: once on transistors
 and once with the fitted model in the macro's place. It prints pout_error_db (model minus
 transistors, the weaker copy on transistors), flatness_db (the spread of either copy's power over
 56.5 to 60 GHz and -5 to -1 dBm, model), and pout_model_dbm, pout_transistors_dbm, tap_error_db,
-f0_ghz, q and fit_error_db for the record. A run costs about 7 minutes of one core.
+f0_ghz, q and fit_error_db for the record.
+
+The block runs are shorter than the whole circuit's 1 ns. The split and core runs and the
+front's -9 dBm run stop at 0.3 ns, when the last ten cycles after the 100 ps envelope have
+settled. The other front runs stop at 0.4 ns: their figures still drift as the units heat, and
+the output impedance from the ratio of the two -3 dBm runs magnifies that drift. Against 1 ns
+block runs at the earlier levels (split at -2 and +2 dBm, core at -12, -5, -3, -1 and 0 dBm) this
+moves pout_error_db by +0.008 to +0.020 dB, tap_error_db by +0.009 to +0.052 dB and flatness_db
+by -0.001 to +0.049 dB over the four corners (both benches by signoff sim at the four corners,
+on the thirteen-unit design). The front, core and split decks and the whole
+circuit run as separate ngspice processes, three at a time. A run costs 2 to 3 minutes of CPU
+and about a minute and a half of wall time, against 6 to 7 minutes of one core with the 1 ns
+block runs.
 
 Limits of the model
 -------------------

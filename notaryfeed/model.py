@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -16,8 +17,10 @@ SPECIFIED_DBM = (-5, -1)
 OUTSIDE_WEIGHT = 0.05
 OPERATING_DBM = -3
 LOW_OHMS = 25.0
-SPLIT_DBM = (-2, 2)
-CORE_DBM = (-12, -5, -3, -1, 0)
+# one split level, as the splitters' large-signal impedance and gain hardly move with it; the run
+# drives the core between its -3 and 0 dBm levels, so the core's curve takes it as a point too
+SPLIT_DBM = (2,)
+CORE_DBM = (-12, -3, 0)
 ITERATIONS = 8
 BAND_HZ = (56.5e9, 60e9)
 FLAT_HZ = np.linspace(BAND_HZ[0], BAND_HZ[1], 5)
@@ -30,6 +33,13 @@ SPLITTER_OHMS = 50.0
 LOAD_OHMS = 50.0
 LOAD_FARADS = 20e-15
 TRAN = "tran 0.25p 1n"
+# block runs stop once the tanks have settled after the 100 ps envelope and ten cycles are read.
+# The front runs 100 ps longer: its -3 dBm figures still drift as the units heat, and the output
+# impedance taken from its two loads magnifies that drift.
+FRONT_TRAN = "tran 0.25p 0.4n"
+BLOCK_TRAN = "tran 0.25p 0.3n"
+# at most this many ngspice processes at once, each on one thread
+WORKERS = 3
 OUTPUTS = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(tap)"]
 
 SUPPLY = """vvcc vcc_pad 0 {vdd}
@@ -120,10 +130,10 @@ def ac_run(sources, vectors, name):
     return lines
 
 
-def level_runs(levels, prefix, vectors):
+def level_runs(levels, prefix, vectors, trans):
     lines = []
-    for index, level in enumerate(levels):
-        lines += [f"alterparam pin={level}", "reset", TRAN, f"write {prefix}_{index}.raw {' '.join(vectors)}"]
+    for index, (level, tran) in enumerate(zip(levels, trans)):
+        lines += [f"alterparam pin={level}", "reset", tran, f"write {prefix}_{index}.raw {' '.join(vectors)}"]
     return lines
 
 
@@ -155,6 +165,19 @@ def simulate(folder, name, text):
         text = log.read()
     if done.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
         raise RunError(f"ngspice failed on {name}.sp, see {folder}/{name}.log")
+
+
+def simulate_all(folder, decks):
+    """Independent decks, (name, text) pairs, WORKERS at a time in the order given; the first
+    failure stops those not yet started and is raised once the running ones end."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(simulate, folder, name, text) for name, text in decks]
+        try:
+            for run in runs:
+                run.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 def read(folder, name):
@@ -241,7 +264,9 @@ def interface(u50, zo, split):
 
 
 def read_core(folder):
+    """The core's runs, its lowest level first, and the split runs after them as further points."""
     levels = [read(folder, f"core_{index}") for index in range(len(CORE_DBM))]
+    levels += [read(folder, f"split_{index}") for index in range(len(SPLIT_DBM))]
     result = {
         "a_i": np.array([post.carrier(vectors, "v(a_p)", "v(a_n)") for vectors in levels]),
         "a_q": np.array([post.carrier(vectors, "v(b_p)", "v(b_n)") for vectors in levels]),
@@ -323,37 +348,39 @@ def model_card(name, values):
     return f".model {name} notary_feed " + " ".join(f"{key}={value:.6g}" for key, value in values.items())
 
 
-def block_runs(folder, root, header, netlist):
+def block_decks(root, header, netlist):
     saved = "v(in_p) v(in_n) v(o_p) v(o_n) v(a_p) v(a_n) v(b_p) v(b_n) v(i_p) v(i_n) v(q_p) v(q_n) v(tap)"
+    core = ["v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "i(vvcc)"]
     front = ["v(in_p)", "v(in_n)", "v(xsource.sp)", "v(xsource.sn)", "v(o_p)", "v(o_n)", "v(tap)", "v(iref)", "i(vvcc)", "i(viref)"]
+    # the level below the specified range warms the units too little to need the longer run
+    trans = [BLOCK_TRAN if level < SPECIFIED_DBM[0] else FRONT_TRAN for level in FRONT_DBM]
     control = [f"save {saved} v(xsource.sp) v(xsource.sn) v(iref) i(vvcc) i(viref)"]
-    control += level_runs(FRONT_DBM, "front", front)
-    control += [f"alterparam rsplit={LOW_OHMS:g}", f"alterparam pin={OPERATING_DBM}", "reset", TRAN,
-                f"write front_low.raw {' '.join(front)}", f"alterparam rsplit={SPLITTER_OHMS:g}", "reset"]
+    control += level_runs(FRONT_DBM, "front", front, trans)
     control += ac_run(["iin_p", "iin_n"], ["v(in_p)", "v(in_n)", "v(o_p)", "v(o_n)"], "front_in")
     control += ac_run(["io_p", "io_n"], ["v(o_p)", "v(o_n)"], "front_out")
     control += ac_run(["itap"], ["v(tap)"], "front_tap")
-    simulate(folder, "front", deck("front: input buffer and tap", header, netlist, root, FRONT, control))
-
-    control = [f"save {saved} i(vmo_p)"]
-    control += level_runs(SPLIT_DBM, "split", ["v(o_p)", "v(o_n)", "v(a_p)", "v(a_n)", "i(vmo_p)"])
-    control += ac_run(["io_p", "io_n"], ["v(o_p)", "v(o_n)", "v(a_p)", "v(a_n)"], "split_o")
-    control += ac_run(["ia_p"], ["v(a_p)", "v(b_p)"], "split_iso")
-    simulate(folder, "split", deck("split: both splitters into the core", header, netlist, root, SPLIT, control))
+    control += [f"alterparam rsplit={LOW_OHMS:g}", f"alterparam pin={OPERATING_DBM}", "reset", FRONT_TRAN,
+                f"write front_low.raw {' '.join(front)}"]
+    decks = [("front", deck("front: input buffer and tap", header, netlist, root, FRONT, control))]
 
     control = [f"save {saved} i(vvcc)"]
-    control += level_runs(CORE_DBM, "core", ["v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "i(vvcc)"])
+    control += level_runs(CORE_DBM, "core", core, [BLOCK_TRAN] * len(CORE_DBM))
     control += ac_run(["ia_p", "ia_n", "ib_p", "ib_n"], ["v(a_p)", "v(a_n)", "v(i_p)", "v(i_n)"], "core_in")
     control += ac_run(["iout_p", "iout_n"], ["v(a_p)", "v(a_n)", "v(i_p)", "v(i_n)"], "core_out")
-    simulate(folder, "core", deck("core: both output buffers", header, netlist, root, CORE, control))
-    return parameters(read_front(folder), read_split(folder), read_core(folder))
+    decks.append(("core", deck("core: both output buffers", header, netlist, root, CORE, control)))
+
+    control = [f"save {saved} i(vmo_p) i(vvcc)"]
+    control += level_runs(SPLIT_DBM, "split", ["v(o_p)", "v(o_n)", *core, "i(vmo_p)"], [BLOCK_TRAN] * len(SPLIT_DBM))
+    control += ac_run(["io_p", "io_n"], ["v(o_p)", "v(o_n)", "v(a_p)", "v(a_n)"], "split_o")
+    control += ac_run(["ia_p"], ["v(a_p)", "v(b_p)"], "split_iso")
+    decks.append(("split", deck("split: both splitters into the core", header, netlist, root, SPLIT, control)))
+    return decks
 
 
-def whole_run(folder, root, header, netlist):
+def whole_deck(root, header, netlist):
     circuit = "\n".join(bench_circuit(root))
     control = [f"save {' '.join(OUTPUTS)}", TRAN, f"write whole.raw {' '.join(OUTPUTS)}"]
-    simulate(folder, "whole", deck("whole circuit at 58 GHz, -3 dBm", header, netlist, root, circuit, control))
-    return post.copies(read(folder, "whole"))
+    return "whole", deck("whole circuit at 58 GHz, -3 dBm", header, netlist, root, circuit, control)
 
 
 def model_runs(folder, root, header, netlist, card):
@@ -384,11 +411,14 @@ def main():
     root = os.getcwd()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        values, errors = block_runs(folder, root, header, netlist)
+        # longest first
+        front, core, split = block_decks(root, header, netlist)
+        simulate_all(folder, [front, whole_deck(root, header, netlist), core, split])
+        values, errors = parameters(read_front(folder), read_split(folder), read_core(folder))
         card = model_card("notary_feed_fit", values)
         with open(os.path.join(folder, "notary_feed_fit.spice"), "w") as handle:
             handle.write(card + "\n")
-        transistors = whole_run(folder, root, header, netlist)
+        transistors = post.copies(read(folder, "whole"))
         model, flat = model_runs(folder, root, header, netlist, card)
     except (RunError, fit.FitError, raw.RawError, spectrum.SpectrumError, KeyError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

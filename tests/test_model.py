@@ -1,8 +1,10 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from notaryfeed import fit, model, raw
 
 FREQUENCY = np.linspace(50e9, 66e9, 33)
@@ -80,3 +82,47 @@ def test_failed_simulation_fails(tmp_path):
 def test_model_card_lists_every_value():
     card = model.model_card("macro", {"gf": 1.5, "q": 2.25})
     assert card == ".model macro notary_feed gf=1.5 q=2.25"
+
+
+def carrier_vectors(amplitude, icc):
+    time = np.arange(0, 0.3e-9, 0.25e-12)
+    wave = amplitude / 2 * np.cos(2 * np.pi * model.CARRIER_HZ * time)
+    vectors = {"time": time, "i(vvcc)": -icc + 0 * time}
+    for name in "abiq":
+        vectors[f"v({name}_p)"], vectors[f"v({name}_n)"] = wave, -wave
+    return vectors
+
+
+def test_split_runs_are_core_points(monkeypatch):
+    runs = {f"core_{index}": carrier_vectors(0.1 * (index + 1), 0.030 + index * 1e-3) for index in range(len(model.CORE_DBM))}
+    runs |= {f"split_{index}": carrier_vectors(0.25, 0.040) for index in range(len(model.SPLIT_DBM))}
+    sweep = {"frequency": FREQUENCY + 0j, **{f"v({name}_{side})": np.full(FREQUENCY.size, 1.0 if side == "p" else -1.0) + 0j
+                                            for name in "ai" for side in "pn"}}
+    runs |= {"core_in": sweep, "core_out": sweep}
+    monkeypatch.setattr(model, "read", lambda folder, name: runs[name])
+    core = model.read_core("unused")
+    points = len(model.CORE_DBM) + len(model.SPLIT_DBM)
+    assert core["a_i"].size == core["v_q"].size == core["icc"].size == points
+    assert abs(core["a_i"][-1]) == pytest.approx(0.25, rel=1e-3)
+    assert core["icc"][0] == pytest.approx(0.030) and core["icc"][-1] == pytest.approx(0.040)
+
+
+def test_whole_run_is_the_tran_bench_run():
+    with open(os.path.join(ROOT, "benches", "transient.spice")) as handle:
+        bench = [line for line in handle.read().splitlines() if line.startswith("tran ")]
+    _, text = model.whole_deck(ROOT, "header.spice", "cells.spice")
+    assert bench == [model.TRAN]
+    assert model.TRAN in text.splitlines() and ".param pin=-3 lines=1" in text
+
+
+def test_block_runs_read_cycles_after_the_envelope():
+    window = 10 / model.CARRIER_HZ
+    for tran in (model.FRONT_TRAN, model.BLOCK_TRAN):
+        stop = float(tran.split()[-1].rstrip("n")) * 1e-9
+        assert 100e-12 + window < stop < 1e-9
+
+
+def test_failed_deck_among_several_fails(tmp_path):
+    decks = [("broken", "broken\nr1 a 0 nosuchmodel_value\n.tran 1n 1\n.end\n"), ("fine", "fine\nr1 a 0 1\n.end\n")]
+    with pytest.raises(model.RunError):
+        model.simulate_all(str(tmp_path), decks)
