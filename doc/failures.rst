@@ -133,19 +133,33 @@ Copies short at -5 dBm and at the crossed corners without the rsil step
    A 4 um coupler and an 8 um tap DC block, which transforms the tap load less, hold it at
    1.41 V.
 
-Phase mismatch aim of 1.6 deg not reached, open
-   The aim of 1.6 deg at 3 sigma on the sign-off's draw, for margin on fresh draws, was not met.
-   The CE units carry 91 % of the phase variance, about 0.07 deg a unit a sigma. Seven cascode
-   units a side lowered that term by 9 % but raised the cascode term unless the load coil was
-   retuned off its best return loss. A 5 ohm base termination lowered it by 6 % for 0.9 dB of
-   output. A 0.7 or 1.5 nH mid coil moved nothing. Every output-match change that gained output
-   power raised the CE term in proportion (attempts above). The design reads 1.75 deg on the
-   sign-off draw but 2.08 and 2.18 deg on two more draws of 30 (``make draws``, doc/draws.rst),
-   so the phase row is met on the sign-off draw without the margin that fresh draws need. It
-   stands in signoff/pending. Eight and ten cascode units a side with a smaller load coil, the
-   next step for the mid node, could not be tried on the drawn core: the redrawn script places
-   its feed bars for five cascode units, and with more the base and mid ports short to the
-   substrate (design run).
+Phase mismatch held only on the sign-off draw
+   The sixteen-unit buffer read 1.75 deg on the sign-off draw but 1.99 deg pooled over 210
+   samples, so about half of fresh draws of 30 would fail the 2 deg row, while amplitude pooled
+   0.22 dB. The CE units carry about 90 % of the phase variance. More cascode units raise the
+   cascode term (1.53, 1.81 and 2.17 deg for 5, 8 and 10 units, schematic buffer), so margin was
+   moved from amplitude to phase with fewer CE units at the same side current. The aim was phase
+   at most 1.8 deg and amplitude at most 0.27 dB, each pooled over the sign-off draw and four more
+   draws of 30 at tt (``make draws``). Three attempts on the extracted core, the first two design
+   runs of the draws:
+
+   ==========================================================  ===============  ============
+   Attempt                                                      Amplitude, dB    Phase, deg
+   ==========================================================  ===============  ============
+   sixteen units, 0.49 mA, 7 um match shunt, 36 pH coil         0.22 (210)       1.99 (210)
+   1. fourteen units, 0.54 mA, 8 um shunt, 36 pH coil           0.267            1.953
+   2. thirteen units, 0.57 mA, 8 um shunt, 36 pH coil           0.293            1.621
+   3. thirteen units, 0.60 mA, 8 um shunt, 22 pH coil           0.276            1.663
+   ==========================================================  ===============  ============
+
+   Fourteen units left the phase where it was. Thirteen units meet the phase aim and cost a third
+   more amplitude spread, as the single-unit runs had measured. The third attempt restores the
+   side current (246 ohm ballasts) and retunes the match for its gain (``make match``), and
+   lands: its budget puts 88 % of the amplitude variance and 96 % of the phase variance on the
+   CE units (``make budget``), and the passives that could still be drawn larger hold under
+   10 % of the amplitude variance. The amplitude aim is missed by 0.006 dB, one draw of the five
+   (seed 6151) reads 0.309 dB, and the sign-off draw reads 0.277 dB and 1.469 deg. The row
+   phase_draws stands in signoff/pending.
 
 Isolation fault that the redrawn core could not draw
    The planted isonet fault typed the isolation resistor ten times too wide. In the redrawn
@@ -154,7 +168,7 @@ Isolation fault that the redrawn core could not draw
    caught. The slip is now four times too wide (16 um), which the core draws, and iso_db reads
    -7.5 dB at tt against the -15 dB limit (design run).
 
-Copies and return loss with the line estimates doubled, open
+Copies and return loss with the line estimates doubled
    Doubling every line estimate adds 32 pH to each match coil and 28.5 pH to each load coil. At
    ss_hot the weaker copy then reads -4.66 dBm and the return loss -4.80 dB. The same run on
    three other output matches (design runs at ss_hot): a 115 ohm shunt with an 8 um block gives
@@ -163,6 +177,12 @@ Copies and return loss with the line estimates doubled, open
    makes the input match steep in its series inductance, and the return loss moves about 0.13 dB
    a picohenry of load line. Shorter lines need the coils to land nearer the rows than the
    core's edge allows. Both rows stand in signoff/pending.
+
+   The thirteen-unit buffer's smaller base-row capacitance takes a smaller match coil. With the
+   8 um shunt and 22 pH (``make match``) a copy reads -3.64 dBm at ss_hot with the estimates
+   doubled, which meets the row, and -1.31 dBm as drawn. The return loss with the estimates
+   doubled reads -5.10 dB at ss_hot and stays open, because the load coil and its line were not
+   changed.
 
 Feed lines of the drawn core in no bench
    Magic extracts capacitance only, and each match coil landed at the core's edge with an
@@ -189,6 +209,17 @@ Feed lines of the drawn core in no bench
    The bars' capacitance raised each collector from 48 to 68 fF and each base from 84 to 96 fF,
    so the drawn core alone reads 0.2 to 0.6 dB lower than the old one (``signoff run
    signoff/core.toml``), and the output match was retuned (below).
+
+TopMetal1 notch beside the larger match shunt
+   The 8 um match shunt, placed where the 7 um one was, brought its top plate 1.2 um from the
+   splitter port's strip on both sides of the link between them, a notch under the 1.64 um of
+   TM1.b. The shunt is now placed from its size, its plate 1.7 um from the strip.
+
+Centre unit shorted to the tail with thirteen units
+   The Metal4 strip that joins both halves' tail across the axis runs down the row's centre,
+   between two units when the count is even. With thirteen it landed on the centre unit's
+   emitter stack, and LVS found that unit's ballast shorted in both buffers. The strip moves half
+   a pitch over when the count is odd.
 
 Supply fed from an ideal source
    The benches fed vcc from an ideal source and the macro had no decoupling, so that source was
@@ -252,7 +283,7 @@ Model power falling three times too fast with frequency (model run)
    buffer flattens the frequency response that the small-signal runs show. The resonance now sits
    ahead of the compression, on both phases so that the copies can still be turned after it.
 
-Model fault on the input buffer's cascode bases stops ngspice
+Fault on the input buffer's cascode bases stops the whole-circuit transient
    With the input buffer's cascode bases on vb_in, its CE units sit at 0.13 V collector to
    emitter with 0.92 V on their base-emitter junctions, so their base-collector junctions conduct
    at about 0.84 V. The operating point converges, but the whole-circuit transient stops at its
@@ -299,8 +330,12 @@ Model fault on the input buffer's cascode bases stops ngspice
    base-collector junction conducts (design runs). No correct deck avoids the stop, because the
    kit's card is the one to simulate, and the AC benches do not see the slip (return loss
    -8.31 dB and isolation -32.5 dB at tt against -8.31 and -31.8 dB without it, loop phase margin
-   74.8 deg against 71.7 deg). The fault is kept and listed as not caught. A second
-   top-level slip, the negative splitter fed from o_p, is caught by the model's agreement row.
+   74.8 deg against 71.7 deg). Aimed at model_agreement, the fault reran the model bench at four
+   corners, about 12 minutes of CPU, before each run stopped. It now aims at the start-up bench,
+   whose transient starts from an unpowered supply with gear integration and runs through: the
+   input buffer's cascodes, their bases a Vbe under vcc less the slip, read 1.77 V collector to
+   emitter at tt against 1.42 V without it, over the 1.6 V of startup_vce. The negative splitter
+   fed from o_p is the top-level slip that the model's agreement row catches.
 
 rppd vmax warnings at ss_hot and ff_cold
    The tran bench prints the kit's rppd warning "V(i1,c) voltage is greater than specified by
