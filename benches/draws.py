@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from notaryfeed import draws, rst
+from notaryfeed import draws, rst, tree
 
 CONFIG = "signoff/notary_feed.toml"
 SAMPLES = 30
@@ -52,7 +52,8 @@ def write(output, found):
                      "on the sign-off's own draw and on four more fixed seeds, on the netlists that\n"
                      "signoff/notary_feed.toml simulates (core extracted, inbuf, wilk and tapbuf from their\n"
                      "schematics). Each figure is the mean moved by three sample sigmas, as the sign-off reads\n"
-                     "its 3sigma rows; the last row pools every sample of the five draws.\n\n")
+                     "its 3sigma rows; the last row pools every sample of the five draws. This page was\n"
+                     f"written on commit {tree.revision()}.\n\n")
         handle.write(text)
     print(text)
 

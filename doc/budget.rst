@@ -23,7 +23,7 @@ and isonet, and the device is moved in a renamed copy of outbuf that only xbuf_i
 device that fits no class or more than one, or a class with no device, stops the budget.
 
 The table below comes from the extracted layout of core and the schematics of inbuf, wilk and
-tapbuf, at tt (1.8 V, 27 C). ``make budget`` writes this page.
+tapbuf, at tt (1.8 V, 27 C). ``make budget`` writes this page, here on commit a6f177d.
 
 =========================  =====  ============  ===========  ===============  ===========
 Class                      Count  dB a sigma    deg a sigma  Amplitude share  Phase share

@@ -5,7 +5,8 @@ Written by ``make draws`` (benches/draws.py): the tran bench at tt with 30 misma
 on the sign-off's own draw and on four more fixed seeds, on the netlists that
 signoff/notary_feed.toml simulates (core extracted, inbuf, wilk and tapbuf from their
 schematics). Each figure is the mean moved by three sample sigmas, as the sign-off reads
-its 3sigma rows; the last row pools every sample of the five draws.
+its 3sigma rows; the last row pools every sample of the five draws. This page was
+written on commit a6f177d.
 
 ===================  ===============================  ===========================
 Draw of 30 samples   amplitude_imbalance 3 sigma, dB  phase_mismatch 3 sigma, deg

@@ -290,7 +290,7 @@ def document(rows, extracted, schematic, corner):
     parts = [f"the extracted layout of {names(extracted)}"] if extracted else []
     parts += [f"the schematics of {names(schematic)}"] if schematic else []
     source = textwrap.fill(f"The table below comes from {' and '.join(parts)}, at {corner} ({condition}). "
-                           "``make budget`` writes this page.", 96)
+                           f"``make budget`` writes this page, here on commit {tree.revision()}.", 96)
     return f"""Mismatch budget
 ===============
 

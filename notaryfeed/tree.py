@@ -37,6 +37,15 @@ def edit(target, *sed_arguments):
             raise RuntimeError(f"sed {' '.join(sed_arguments)} changes nothing in {target}")
 
 
+def revision(root="."):
+    """The checked-out commit's short hash, marked when a design source differs from it."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+
+    changed = git("status", "--porcelain", "--", *SOURCES, "layout")
+    return git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if changed else "")
+
+
 def figures(text, bench, corner):
     """The figures of the line 'BENCH CORNER: name=value, ...' that signoff sim prints for one run, or
     None when the run printed none. A range (least..greatest) reads as its least value."""

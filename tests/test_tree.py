@@ -1,4 +1,5 @@
 import os
+import subprocess
 
 import pytest
 
@@ -85,3 +86,18 @@ def test_row_value_reads_each_row():
 def test_row_value_of_a_missing_row_fails():
     with pytest.raises(ValueError):
         tree.row_value(ROWS, "tap_power")
+
+
+def test_revision_names_the_commit_and_marks_a_changed_source(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "core.spice").write_text(".subckt core a\n.ends core\n")
+    git("add", "spice")
+    git("-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", "core")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True, text=True).stdout.strip()
+    assert tree.revision(str(tmp_path)) == head
+    (tmp_path / "spice" / "core.spice").write_text(".subckt core a b\n.ends core\n")
+    assert tree.revision(str(tmp_path)) == f"{head} with uncommitted changes"
