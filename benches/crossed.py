@@ -40,13 +40,10 @@ def main(output):
     rows = [[f"{bench}.{name}"] + [found[bench][corner][name] for corner in CORNERS]
             for bench, names in SHOWN.items() for name in names]
     text = rst.table(["Figure"] + CORNERS, rows)
-    with open(output, "w") as handle:
-        handle.write("Crossed corners\n===============\n\n")
-        handle.write("Written by ``make crossed`` (benches/crossed.py): the benches tran, sparam, loop, quiet,\n"
-                     "startup and overdrive, once at each corner of signoff/crossed.toml with no mismatch\n"
-                     "samples, on the netlists that signoff/notary_feed.toml simulates.\n\n")
-        handle.write(text)
-    print(text)
+    rst.page(output, "Crossed corners",
+             "Written by ``make crossed`` (benches/crossed.py): the benches tran, sparam, loop, quiet,\n"
+             "startup and overdrive, once at each corner of signoff/crossed.toml with no mismatch\n"
+             "samples, on the netlists that signoff/notary_feed.toml simulates.", text)
 
 
 if __name__ == "__main__":

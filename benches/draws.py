@@ -46,16 +46,13 @@ def write(output, found):
     pooled = {figure: sum((samples[figure] for samples in found), []) for figure, _, _ in ROWS}
     rows.append([f"pooled, {len(SEEDS) * SAMPLES} samples"] + [f"{draws.three_sigma(pooled[figure]):.3f}" for figure, _, _ in ROWS])
     text = rst.table([f"Draw of {SAMPLES} samples"] + [f"{row} 3 sigma, {unit}" for _, row, unit in ROWS], rows)
-    with open(output, "w") as handle:
-        handle.write("Mismatch draws\n==============\n\n")
-        handle.write("Written by ``make draws`` (benches/draws.py): the tran bench at tt with 30 mismatch samples,\n"
-                     "on the sign-off's own draw and on four more fixed seeds, on the netlists that\n"
-                     "signoff/notary_feed.toml simulates (core extracted, inbuf, wilk and tapbuf from their\n"
-                     "schematics). Each figure is the mean moved by three sample sigmas, as the sign-off reads\n"
-                     "its 3sigma rows; the last row pools every sample of the five draws. This page was\n"
-                     f"written on commit {tree.revision()}.\n\n")
-        handle.write(text)
-    print(text)
+    rst.page(output, "Mismatch draws",
+             "Written by ``make draws`` (benches/draws.py): the tran bench at tt with 30 mismatch samples,\n"
+             "on the sign-off's own draw and on four more fixed seeds, on the netlists that\n"
+             "signoff/notary_feed.toml simulates (core extracted, inbuf, wilk and tapbuf from their\n"
+             "schematics). Each figure is the mean moved by three sample sigmas, as the sign-off reads\n"
+             "its 3sigma rows; the last row pools every sample of the five draws. This page was\n"
+             f"written on commit {tree.revision()}.", text)
 
 
 if __name__ == "__main__":

@@ -25,15 +25,12 @@ def main(output):
             raise RuntimeError(f"lbase gave no figures at {corner}:\n{text}")
         rows.append([corner] + [found[f"idle_{value}ph_dbm"] for value in SWEEP_PH] + [found["stable_ph"]])
     table = rst.table(["Corner"] + [f"{value} pH, dBm" for value in SWEEP_PH] + ["stable_ph"], rows)
-    with open(output, "w") as handle:
-        handle.write("Cascode base inductance\n=======================\n\n")
-        handle.write("Written by ``make lbase`` (benches/lbase.py): the quiet bench with a wire inductance in\n"
-                     "series with every cascode base on vcas and every vcas decoupling return, on the netlists\n"
-                     "that signoff/notary_feed.toml simulates. Each figure is the strongest output line after\n"
-                     "the supply step; stable_ph is the largest inductance up to which every line stays under\n"
-                     "-40 dBm.\n\n")
-        handle.write(table)
-    print(table)
+    rst.page(output, "Cascode base inductance",
+             "Written by ``make lbase`` (benches/lbase.py): the quiet bench with a wire inductance in\n"
+             "series with every cascode base on vcas and every vcas decoupling return, on the netlists\n"
+             "that signoff/notary_feed.toml simulates. Each figure is the strongest output line after\n"
+             "the supply step; stable_ph is the largest inductance up to which every line stays under\n"
+             "-40 dBm.", table)
 
 
 if __name__ == "__main__":

@@ -29,7 +29,6 @@ def design(cap, coil):
     subprocess.run(["cp", "-r", os.path.join(ROOT, "layout"), folder], check=True)
     os.makedirs(os.path.join(folder, "build"))
     os.symlink(os.path.join(ROOT, "build", "venv"), os.path.join(folder, "build", "venv"))
-    subprocess.run(["touch", os.path.join(folder, "build", "venv", "stamp")], check=True)
     metres = f"{cap * 1e-6:.3g}"
     if cap != current_cap():
         tree.edit(os.path.join(folder, "layout", "core.tcl"), f"s/^set match_cap .*/set match_cap {cap:g}/")
@@ -77,13 +76,10 @@ def main(output, jobs=4):
     names = [f"{bench}.{name}" for bench, shown in SHOWN.items() for name in shown]
     rows = [[f"{cap:g}", f"{coil}"] + [found[(cap, coil)][name] for name in names] for cap, coil in grid]
     text = rst.table(["Cap, um", "Coil, pH"] + names, rows)
-    with open(output, "w") as handle:
-        handle.write("Output buffer input match\n=========================\n\n")
-        handle.write(f"Written by ``make match`` (benches/match.py): the benches below once at {CORNER}, with no\n"
-                     "mismatch samples, on the extracted core with the match capacitor redrawn at each size and\n"
-                     "the series coil (in series with its drawn line) at each value.\n\n")
-        handle.write(text)
-    print(text)
+    rst.page(output, "Output buffer input match",
+             f"Written by ``make match`` (benches/match.py): the benches below once at {CORNER}, with no\n"
+             "mismatch samples, on the extracted core with the match capacitor redrawn at each size and\n"
+             "the series coil (in series with its drawn line) at each value.", text)
 
 
 if __name__ == "__main__":

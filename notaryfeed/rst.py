@@ -8,3 +8,10 @@ def table(header, rows):
         return "  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
 
     return "\n".join([rule, line(body[0]), rule, *map(line, body[1:]), rule]) + "\n"
+
+
+def page(path, title, text, body):
+    """A generated page: its title, the paragraph that says how it was made, then the table."""
+    with open(path, "w") as handle:
+        handle.write(f"{title}\n{'=' * len(title)}\n\n{text}\n\n{body}")
+    print(body)
