@@ -24,15 +24,15 @@ weaker of the I and Q copies is given. The copy floor is -4 dBm.
 ============  =======  ===========  ============  ============
 Carrier, GHz  tt, dBm  ss_hot, dBm  ss_cold, dBm  ff_cold, dBm
 ============  =======  ===========  ============  ============
-54            1.91     -1.12        1.18          3.00
-55            1.94     -1.25        1.12          3.17
-56            1.93     -1.42        1.06          3.27
-57            1.89     -1.62        0.94          3.33
-58            1.81     -1.84        0.77          3.35
-59            1.69     -2.08        0.59          3.35
-60            1.54     -2.29        0.41          3.32
-61            1.36     -2.52        0.23          3.25
-62            1.18     -2.71        0.06          3.16
+54            1.71     -0.93        1.20          2.60
+55            1.83     -0.96        1.23          2.80
+56            1.90     -1.04        1.22          2.97
+57            1.92     -1.16        1.17          3.11
+58            1.90     -1.31        1.08          3.18
+59            1.85     -1.49        0.98          3.21
+60            1.77     -1.71        0.84          3.22
+61            1.67     -1.93        0.69          3.19
+62            1.53     -2.15        0.51          3.15
 ============  =======  ===========  ============  ============
 
 Output power against input power
@@ -48,13 +48,13 @@ A copy is read differentially into 100 ohm, and the tap into its 50 ohm load. Th
 ==========  =========  =========  ===========  =============  =============  ===============
 Input, dBm  I tt, dBm  Q tt, dBm  tap tt, dBm  I ss_hot, dBm  Q ss_hot, dBm  tap ss_hot, dBm
 ==========  =========  =========  ===========  =============  =============  ===============
--11         -3.04      -3.04      -5.82        -7.75          -7.75          -12.36
--9          -1.45      -1.45      -4.30        -5.97          -5.97          -10.58
--7          -0.10      -0.10      -3.07        -4.32          -4.32          -8.93
--5          1.00       1.00       -2.15        -2.91          -2.91          -7.54
--3          1.81       1.81       -1.46        -1.84          -1.84          -6.48
--1          2.31       2.31       -0.95        -1.09          -1.09          -5.73
-+1          2.60       2.60       -0.55        -0.56          -0.56          -5.18
+-11         -2.86      -2.86      -4.30        -7.20          -7.20          -10.03
+-9          -1.27      -1.27      -2.89        -5.42          -5.42          -8.29
+-7          0.08       0.08       -1.82        -3.79          -3.80          -6.75
+-5          1.16       1.16       -0.97        -2.38          -2.38          -5.44
+-3          1.90       1.90       -0.40        -1.31          -1.31          -4.47
+-1          2.38       2.38       0.07         -0.57          -0.57          -3.80
++1          2.64       2.64       0.37         -0.07          -0.07          -3.34
 ==========  =========  =========  ===========  =============  =============  ===============
 
 Output return loss
@@ -72,37 +72,37 @@ of the measured admittance, because the mixer's 20 fF a side is load and not chi
 ==============  ========  ========  ============  ============  =============  =============  =============  =============
 Frequency, GHz  I tt, dB  Q tt, dB  I ss_hot, dB  Q ss_hot, dB  I ss_cold, dB  Q ss_cold, dB  I ff_cold, dB  Q ff_cold, dB
 ==============  ========  ========  ============  ============  =============  =============  =============  =============
-50              -6.57     -6.57     -6.52         -6.52         -6.37          -6.37          -6.60          -6.60
-50.5            -6.86     -6.86     -6.78         -6.78         -6.62          -6.62          -6.91          -6.91
-51              -7.15     -7.15     -7.04         -7.04         -6.88          -6.88          -7.24          -7.24
-51.5            -7.45     -7.45     -7.30         -7.30         -7.13          -7.13          -7.58          -7.58
-52              -7.76     -7.76     -7.56         -7.56         -7.39          -7.39          -7.93          -7.93
-52.5            -8.08     -8.08     -7.81         -7.81         -7.64          -7.64          -8.30          -8.30
-53              -8.39     -8.39     -8.05         -8.05         -7.89          -7.89          -8.69          -8.69
-53.5            -8.71     -8.71     -8.27         -8.27         -8.12          -8.12          -9.08          -9.08
-54              -9.02     -9.02     -8.48         -8.48         -8.34          -8.34          -9.50          -9.50
-54.5            -9.32     -9.32     -8.66         -8.66         -8.55          -8.55          -9.92          -9.92
-55              -9.61     -9.61     -8.81         -8.81         -8.73          -8.73          -10.35         -10.35
-55.5            -9.88     -9.88     -8.94         -8.94         -8.89          -8.89          -10.80         -10.80
-56              -10.12    -10.12    -9.02         -9.02         -9.02          -9.02          -11.24         -11.24
-56.5            -10.34    -10.34    -9.07         -9.07         -9.11          -9.11          -11.68         -11.68
-57              -10.51    -10.51    -9.09         -9.09         -9.17          -9.17          -12.11         -12.11
-57.5            -10.64    -10.64    -9.06         -9.06         -9.20          -9.20          -12.52         -12.52
-58              -10.73    -10.73    -9.00         -9.00         -9.18          -9.18          -12.90         -12.90
-58.5            -10.76    -10.76    -8.90         -8.90         -9.13          -9.13          -13.23         -13.23
-59              -10.74    -10.74    -8.77         -8.77         -9.05          -9.05          -13.50         -13.50
-59.5            -10.67    -10.67    -8.62         -8.62         -8.94          -8.94          -13.69         -13.69
-60              -10.56    -10.56    -8.44         -8.44         -8.79          -8.79          -13.80         -13.80
-60.5            -10.40    -10.40    -8.24         -8.24         -8.63          -8.63          -13.82         -13.83
-61              -10.20    -10.20    -8.02         -8.02         -8.44          -8.44          -13.76         -13.76
-61.5            -9.98     -9.98     -7.80         -7.80         -8.24          -8.24          -13.60         -13.60
-62              -9.73     -9.73     -7.57         -7.57         -8.02          -8.02          -13.37         -13.37
-62.5            -9.47     -9.47     -7.34         -7.34         -7.80          -7.80          -13.08         -13.08
-63              -9.19     -9.19     -7.10         -7.10         -7.57          -7.57          -12.75         -12.75
-63.5            -8.90     -8.90     -6.86         -6.86         -7.33          -7.33          -12.38         -12.38
-64              -8.61     -8.61     -6.63         -6.63         -7.10          -7.10          -11.99         -11.99
-64.5            -8.32     -8.32     -6.40         -6.40         -6.86          -6.86          -11.59         -11.59
-65              -8.03     -8.03     -6.17         -6.17         -6.63          -6.63          -11.18         -11.18
-65.5            -7.75     -7.75     -5.95         -5.95         -6.40          -6.40          -10.78         -10.78
-66              -7.47     -7.47     -5.74         -5.74         -6.18          -6.18          -10.38         -10.38
+50              -6.49     -6.49     -6.38         -6.38         -6.26          -6.26          -6.54          -6.54
+50.5            -6.77     -6.77     -6.63         -6.63         -6.50          -6.50          -6.84          -6.84
+51              -7.06     -7.06     -6.89         -6.89         -6.75          -6.75          -7.16          -7.16
+51.5            -7.36     -7.36     -7.14         -7.14         -7.00          -7.00          -7.49          -7.49
+52              -7.66     -7.66     -7.39         -7.39         -7.25          -7.25          -7.84          -7.84
+52.5            -7.97     -7.97     -7.64         -7.64         -7.49          -7.49          -8.20          -8.20
+53              -8.28     -8.28     -7.88         -7.88         -7.74          -7.74          -8.57          -8.57
+53.5            -8.59     -8.59     -8.11         -8.11         -7.98          -7.98          -8.96          -8.96
+54              -8.91     -8.91     -8.33         -8.33         -8.21          -8.21          -9.37          -9.37
+54.5            -9.22     -9.22     -8.52         -8.52         -8.42          -8.42          -9.79          -9.79
+55              -9.52     -9.52     -8.70         -8.70         -8.62          -8.63          -10.22         -10.22
+55.5            -9.81     -9.81     -8.85         -8.85         -8.81          -8.81          -10.66         -10.66
+56              -10.09    -10.09    -8.98         -8.98         -8.96          -8.96          -11.11         -11.11
+56.5            -10.34    -10.34    -9.07         -9.07         -9.09          -9.09          -11.57         -11.57
+57              -10.56    -10.56    -9.12         -9.12         -9.19          -9.19          -12.02         -12.02
+57.5            -10.75    -10.75    -9.14         -9.14         -9.26          -9.26          -12.47         -12.47
+58              -10.89    -10.89    -9.12         -9.12         -9.29          -9.29          -12.90         -12.90
+58.5            -10.99    -10.99    -9.06         -9.06         -9.28          -9.28          -13.30         -13.30
+59              -11.04    -11.04    -8.97         -8.97         -9.24          -9.24          -13.66         -13.66
+59.5            -11.03    -11.03    -8.85         -8.85         -9.17          -9.17          -13.96         -13.96
+60              -10.98    -10.98    -8.70         -8.70         -9.06          -9.06          -14.19         -14.19
+60.5            -10.88    -10.88    -8.53         -8.53         -8.93          -8.93          -14.34         -14.34
+61              -10.74    -10.74    -8.34         -8.34         -8.77          -8.77          -14.39         -14.39
+61.5            -10.55    -10.55    -8.13         -8.13         -8.59          -8.59          -14.35         -14.35
+62              -10.34    -10.34    -7.91         -7.91         -8.39          -8.39          -14.22         -14.22
+62.5            -10.10    -10.10    -7.68         -7.68         -8.18          -8.18          -14.00         -14.00
+63              -9.84     -9.84     -7.44         -7.44         -7.95          -7.95          -13.72         -13.72
+63.5            -9.56     -9.56     -7.20         -7.20         -7.72          -7.72          -13.39         -13.39
+64              -9.27     -9.27     -6.96         -6.96         -7.48          -7.48          -13.02         -13.02
+64.5            -8.98     -8.98     -6.72         -6.72         -7.25          -7.25          -12.62         -12.62
+65              -8.68     -8.68     -6.49         -6.49         -7.01          -7.01          -12.21         -12.21
+65.5            -8.39     -8.39     -6.25         -6.25         -6.77          -6.77          -11.80         -11.80
+66              -8.10     -8.10     -6.03         -6.03         -6.53          -6.53          -11.38         -11.38
 ==============  ========  ========  ============  ============  =============  =============  =============  =============

@@ -68,7 +68,7 @@ Figures
 .. include:: figures.rst
 
 Every figure of this table comes from one ``signoff run signoff/notary_feed.toml``, the one that
-``.ci/run`` made on a clean clone of commit 56f2544, with the carrier at 58 GHz and -3 dBm unless
+``.ci/run`` made on a clean clone of commit fabeb8f, with the carrier at 58 GHz and -3 dBm unless
 the row says otherwise. Min, Typ and Max are the least figure, the tt figure and the greatest
 figure over the four corners. The amplitude and phase rows give the mean of 30 fixed-seed
 mismatch samples at tt as Typ, and that mean less and plus 3 sigma as Min and Max, untrimmed.
@@ -77,17 +77,17 @@ schematics, every drawn feed line's inductance estimate in series with its coil 
 through the bond wire. The flatness row is the Verilog-A model's, and model_agreement is the
 model minus the transistors. ``make figures`` writes the table from that run's values.
 
-Every binding row is met at every corner. The phase row reads 1.75 deg on the sign-off's draw
-of 30 samples, and 2.08 and 2.18 deg on two more draws (doc/draws.rst), so its margin on a fresh
-draw is not assured. low_drive_output and low_drive_tap hold the copies and the tap with -5 dBm
-in. With every feed-line estimate doubled the weaker copy reads -4.66 dBm and the return loss
--4.80 dB at ss_hot, both under their limits. The isolation row is met, but its stretch limit of
--20 dB is missed at ss_hot and ss_cold, and the flatness row, a stretch row of the model, reads
-2.64 dB against 1.5 dB. The drawn core alone (``signoff run signoff/core.toml``) gives
--4.82 dBm at ss_hot against its -7 dBm floor, with both copies driven at the splitter ports with
--6.6 dBm each from 50 ohm. At the seven crossed corners of signoff/crossed.toml the weaker copy
-reads -3.76 dBm at worst (rppd at its best case against the rest slow, hot) and the tap
--7.46 dBm.
+Every binding row is met at every corner. The mismatch rows read 0.277 dB and 1.469 deg on the
+sign-off's draw of 30 samples, and 0.276 dB and 1.663 deg pooled over that draw and four more
+(doc/draws.rst), where one draw of the five reads 0.309 dB, so a fresh draw can exceed the
+amplitude row. low_drive_output and low_drive_tap hold the copies and the tap with -5 dBm in.
+With every feed-line estimate doubled the weaker copy reads -3.64 dBm and the return loss
+-5.10 dB at ss_hot, the latter under its limit. The isolation row and its stretch limit of
+-20 dB are met, and the flatness row, a stretch row of the model, reads 2.60 dB against 1.5 dB.
+The drawn core alone (``signoff run signoff/core.toml``) gives -4.43 dBm at ss_hot against its
+-7 dBm floor, with both copies driven at the splitter ports with -6.6 dBm each from 50 ohm. At
+the seven crossed corners of signoff/crossed.toml the weaker copy reads -3.46 dBm at worst
+(bipolars slow against passives fast, hot) and the tap -5.44 dBm.
 
 Curves
 ------
@@ -99,41 +99,41 @@ corner on the extracted core.
 
    Output power of the weaker copy against carrier frequency, -3 dBm in.
 
-Power falls slowly with frequency, from 56 to 60 GHz by 0.39 dB at tt and 0.87 dB at ss_hot,
-where it stays 1.71 dB above the -4 dBm floor at 60 GHz. At ff_cold it is flat within 0.05 dB.
+Power falls slowly with frequency, from 56 to 60 GHz by 0.13 dB at tt and 0.67 dB at ss_hot,
+where it stays 2.29 dB above the -4 dBm floor at 60 GHz. At ff_cold it rises 0.25 dB.
 
 .. figure:: pout_pin.png
 
    Output power of the copies and the tap against input power at 58 GHz, tt and ss_hot.
 
-The input buffer compresses on purpose, so the copies rise 1.31 dB at tt while the input rises
-4 dB from -5 to -1 dBm. The tap at ss_hot falls below its -10 dBm floor from -9 dBm in and
-lower, outside the specified drive range.
+The input buffer compresses on purpose, so the copies rise 1.22 dB at tt while the input rises
+4 dB from -5 to -1 dBm. The tap at ss_hot reaches its -10 dBm floor at -11 dBm in, outside the
+specified drive range.
 
 .. figure:: return_loss.png
 
    Differential output return loss of each copy, the chip alone.
 
-Return loss is best near 58 GHz at tt and falls toward the band's upper edge at the slow
-corners, to -8.44 dB at 60 GHz at ss_hot.
+Return loss is best near 59 GHz at tt and falls toward the band's upper edge at the slow
+corners, to -8.70 dB at 60 GHz at ss_hot.
 
 .. figure:: core_layout.png
 
-   The drawn core, 674.7 by 128.4 um.
+   The drawn core, 625 by 128.4 um.
 
 Drift under drive
 -----------------
 
 A unit's thermal time constant is about 5 ns, while the sign-off transient lasts 1 ns.
 ``make drift`` (doc/drift.rst) runs the tran bench to 10 ns at tt on the extracted core: both
-copies fall 0.053 dB and the tap 0.074 dB from 1 to 10 ns, and the supply current falls 0.71 %.
+copies fall 0.071 dB and the tap 0.105 dB from 1 to 10 ns, and the supply current falls 0.93 %.
 
 Model
 -----
 
 model/notary_feed.va is a Verilog-A model of the whole macro for a user's deck (doc/model.rst), and
 model/cards.spice holds its fits at the four corners (doc/model_fit.rst). In the same run as the
-table, the model reads 0.10 to 0.21 dB above the extracted transistors at 58 GHz and -3 dBm
-(row model_agreement), and in the runs of ``make cards`` its tap reads 0.03 dB below to 0.06 dB
+table, the model reads 0.11 to 0.23 dB above the extracted transistors at 58 GHz and -3 dBm
+(row model_agreement), and in the runs of ``make cards`` its tap reads 0.01 dB below to 0.16 dB
 above. The model is fitted for the
 specified input range.

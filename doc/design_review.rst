@@ -191,7 +191,7 @@ instance changed at a time.
      - minor
      - Kept below 58 GHz on purpose (181 pH), because the same coil sets the output impedance
        that the splitters need. The reason stands beside the coil.
-     - ``make nodes`` (doc/nodes.rst): 47.7 GHz at 181 pH, 55.6 GHz and iso_db -12.1 dB at
+     - ``make nodes`` (doc/nodes.rst): 52.3 GHz at 181 pH, 62.1 GHz and iso_db -15.3 dB at
        ff_cold at 95 pH
    * - 21
      - The 500 pH mid-cascode coil moved the mid node's admittance by about 1 %.
@@ -454,7 +454,7 @@ Review of the mismatch margin and the sign-off time
        about 1.2 dB at ss_hot, which the crossed corners could not spare.
      - serious
      - Thirteen units at the same side current with the match retuned gain 0.5 dB at ss_hot
-       (-1.31 dBm) and hold every crossed corner (-3.36 dBm at skew_hot), at the amplitude
+       (-1.31 dBm) and hold every crossed corner (-3.46 dBm at worst, bipolars slow against passives fast), at the amplitude
        spread of row 48.
      - ``tran`` at every corner; signoff/crossed.toml
    * - 53

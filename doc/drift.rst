@@ -16,11 +16,11 @@ mean over those cycles.
 ========  ===========  ===========  ========  ===============
 Time, ns  I copy, dBm  Q copy, dBm  Tap, dBm  vcc current, mA
 ========  ===========  ===========  ========  ===============
-1         1.815        1.814        -1.465    54.598
-2         1.790        1.790        -1.498    54.367
-5         1.755        1.755        -1.539    54.183
-10        1.762        1.761        -1.539    54.209
+1         1.900        1.899        -0.399    54.574
+2         1.860        1.859        -0.447    54.245
+5         1.813        1.813        -0.505    53.994
+10        1.829        1.828        -0.504    54.068
 ========  ===========  ===========  ========  ===============
 
-From 1 to 10 ns the I copy changes by -0.053 dB, the Q copy by -0.053 dB
-and the tap by -0.074 dB, and the vcc current changes by -0.71 %.
+From 1 to 10 ns the I copy changes by -0.071 dB, the Q copy by -0.071 dB
+and the tap by -0.105 dB, and the vcc current changes by -0.93 %.

@@ -8,12 +8,12 @@ schematics of the undrawn cells.
 ======================================  ============  =====================  ===============
 Node                                    Im(Z)=0, GHz  abs(Z) at 58 GHz, ohm  Y at 58 GHz, mS
 ======================================  ============  =====================  ===============
-inbuf collector, 181 pH                 49.8          36.2                   23.9 + j13.76
-inbuf collector, 95 pH                  58.0          40.0                   25.0 + j0.06
-outbuf mid node, differential, no coil  none          24.0                   40.9 + j7.49
+inbuf collector, 181 pH                 52.3          41.4                   22.7 + j8.22
+inbuf collector, 95 pH                  62.1          41.0                   23.8 + j-5.49
+outbuf mid node, differential, no coil  none          24.9                   40.0 + j3.36
 ======================================  ============  =====================  ===============
 
-With 95 pH at the inbuf collectors, sparam reads iso_db = -12.8 dB at ff_cold.
+With 95 pH at the inbuf collectors, sparam reads iso_db = -15.3 dB at ff_cold.
 
 Carrier levels at tt with -3 dBm in, from the tran deck with the inner nodes saved:
 
@@ -21,14 +21,14 @@ Carrier levels at tt with -3 dBm in, from the tran deck with the inner nodes sav
 Node, positive side      Carrier, mV peak  Vt
 =======================  ================  ====
 carrier pin in_p         146               5.6
-input buffer base        151               5.8
-input buffer output o_p  287               11.1
-splitter output a_p      259               10.0
-output buffer base       55                2.1
-output buffer mid node   113               4.4
-output buffer collector  378               14.6
-output i_p               277               10.7
-tap buffer base          127               4.9
-tap buffer collector     356               13.8
-output tap               267               10.3
+input buffer base        151               5.9
+input buffer output o_p  347               13.4
+splitter output a_p      207               8.0
+output buffer base       61                2.4
+output buffer mid node   115               4.4
+output buffer collector  382               14.8
+output i_p               279               10.8
+tap buffer base          156               6.0
+tap buffer collector     402               15.6
+output tap               302               11.7
 =======================  ================  ====

@@ -147,7 +147,7 @@ T {collector coil 181 pH, tuned below
 58 GHz on purpose because it also
 sets the 35 to 80 ohm output that the
 splitters need for isolation; at 95 pH
-(real near 56 GHz) iso_db is -12 dB} 530 -465 0 0 0.2 0.2 {}
+(real near 62 GHz) iso_db is -15.3 dB} 530 -465 0 0 0.2 0.2 {}
 T {collector shunt 83 ohm, the
 back-termination of the splitters} 1150 -430 0 0 0.2 0.2 {}
 T {wire estimate} 1175 -260 0 0 0.2 0.2 {}
@@ -170,7 +170,7 @@ T {collector coil 181 pH, tuned below
 58 GHz on purpose because it also
 sets the 35 to 80 ohm output that the
 splitters need for isolation; at 95 pH
-(real near 56 GHz) iso_db is -12 dB} 530 175 0 0 0.2 0.2 {}
+(real near 62 GHz) iso_db is -15.3 dB} 530 175 0 0 0.2 0.2 {}
 T {collector shunt 83 ohm, the
 back-termination of the splitters} 1150 210 0 0 0.2 0.2 {}
 T {wire estimate} 1175 380 0 0 0.2 0.2 {}
