@@ -188,7 +188,7 @@ These targets sit outside CI and rewrite the pages that record their runs:
 | `model/` | the Verilog-A model of the macro and its fitted cards |
 | `layout/` | the Magic script of the core, which also writes the feed-line estimates, and its KLayout steps |
 | `benches/` | ngspice decks (tran, lowdrive and lines on one transient circuit, sparam and sparam_lines on one small-signal circuit, loop, quiet, startup, overdrive, core), the bench fixture with the bond wire, and the scripts of the targets above |
-| `notaryfeed/` | measurement code run after the benches, the base-inductance run, the model bench and its fitting, the mismatch budget, the model cards, the datasheet table, and the copy and figures of variant runs |
+| `notaryfeed/` | measurement code run after the benches, the base-inductance run, the model bench and its fitting, the mismatch budget and the pooled spread of the mismatch draws, the model cards, the datasheet table, and the copy and figures of variant runs |
 | `signoff/` | sign-off configurations (notary_feed, core, crossed), the cells and SPICE settings they share (signoff/common), the locked limits and the pending list |
 | `doc/` | datasheet, model, design review, design failures and the pages of the targets above |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/` and the planted faults |
