@@ -71,7 +71,9 @@ is the Verilog-A model's figure, and model_agreement is the model minus those tr
 `.ci/run` took 16 minutes on 8 cores and 77 minutes of CPU, 4.2 times the 18.4 minutes of one
 `signoff sim signoff/notary_feed.toml tran --corner tt` (31 runs) on the same machine.
 notary_feed ended in SIGNOFF OPEN, and core and crossed in SIGNOFF PASS. Open items stand in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons. A second clean-clone run on commit 0f84c2a, after the
+documents, the pages and the targets outside CI had changed, gave identical values for
+notary_feed and crossed in 10.7 minutes and 64 minutes of CPU.
 
 | Row | Figure (bench) | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
