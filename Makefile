@@ -31,7 +31,7 @@ budget: netlists build/layout/core.gds $(VENV)/stamp
 attempts: netlists $(VENV)/stamp
 	python3 benches/attempts/run.py doc/attempts.rst --jobs $(JOBS)
 
-# the mismatch rows on the sign-off's draw and two more seeds at tt, outside CI
+# the mismatch rows on the sign-off's draw and four more seeds at tt, pooled, outside CI
 draws: netlists build/layout/core.gds $(VENV)/stamp
 	python3 benches/draws.py doc/draws.rst $(JOBS)
 
