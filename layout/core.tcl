@@ -31,13 +31,13 @@ set line_cap 36.5
 
 # feed lines from the coil ports, trunk widths in um
 # each port sits on the core's edge over the middle of its half, and a straight trunk runs down to
-# a feed bar over its row, which taps the row at four points, so no unit is more than 22 um from
-# a tap; the lengths follow from the plan and go to lines.spice with each line's estimate
-#   line   trunk, um                  feed bar, um            row
-#   match  TopMetal2 10.0 by 46.5     TopMetal1 5.5 by 134    base, Metal3
-#   load   Metal5 5.5 by 34.2         Metal5 3.0 by 107       collector, Metal3
-#   mid    TopMetal2 3.0 by 38.5      Metal4 1.5 by 134       mid, Metal2
-#   tail   TopMetal2 2.2 by 53.1      Metal5 2.1 by 134       tail, Metal3
+# a feed bar over its row, which taps the row at four points, so no unit is more than 18 um from
+# a tap; the lengths follow from the unit counts and go to lines.spice with each line's estimate
+#   line   trunk, um                  feed bar, um              row
+#   match  TopMetal2 10.0 by 46.5     TopMetal1 5.5 by 109.2    base, Metal3
+#   load   Metal5 5.5 by 34.2         Metal5 3.0 by 107         collector, Metal3
+#   mid    TopMetal2 3.0 by 38.5      Metal4 1.5 by 109.2       mid, Metal2
+#   tail   TopMetal2 2.2 by 52.7      Metal5 2.1 by 109.2       tail, Metal3
 set trunk_width {match 10.0 load 5.5 mid 3.0 tail 2.2}
 
 # drawing helpers, in um, in a frame that can be mirrored
