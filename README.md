@@ -61,7 +61,7 @@ at tt.
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit
 fabeb8f, with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin. Later commits changed only
-documents, the targets outside CI and the pages they write. The run covers the corners tt,
+documents, comments, the targets outside CI and the pages they write. The run covers the corners tt,
 ss_hot, ss_cold and ff_cold with 30 fixed-seed mismatch samples at tt. It simulates core from
 its extracted layout, and inbuf, wilk and tapbuf, which are never drawn, from their schematics,
 with the feed-line estimates and the bond wire in every bench. `spec/table.md` is a copy of that
