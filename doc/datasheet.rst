@@ -136,4 +136,5 @@ model/cards.spice holds its fits at the four corners (doc/model_fit.rst). In the
 table, the model reads 0.11 to 0.23 dB above the extracted transistors at 58 GHz and -3 dBm
 (row model_agreement), and in the runs of ``make cards`` its tap reads 0.01 dB below to 0.16 dB
 above. The model is fitted for the
-specified input range.
+specified input range. It follows neither supply nor temperature, so each card holds only at its
+own corner's supply and temperature.

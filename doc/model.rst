@@ -99,4 +99,5 @@ lost 0.44 dB across the band at tt and -3 dBm against 0.31 dB on transistors on 
 commit f2b35f1, so the model's flatness figure is slightly pessimistic. That comparison was not
 repeated on the present design. Outside the specified input range the
 fitted curves are not held to the transistors. The tap shares the input's resonance and has none
-of its own. The supply current does not follow the drive level.
+of its own. The supply current does not follow the drive level. The model follows neither
+supply nor temperature, so each card holds only at its own corner's supply and temperature.
